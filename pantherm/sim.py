@@ -1,0 +1,149 @@
+# ==============================================================================
+# sim.py    period runs of pantherm_analog in ngspice
+# ==============================================================================
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from pantherm.periods import WaveformError, period_ratio, read_wrdata
+
+ROOT    = Path(__file__).resolve().parent.parent
+ANALOG  = ROOT / "blocks" / "pantherm_analog.spice"
+DISCARD = 2e-6
+PERIODS = 4
+# slowest reference period expected at 27 C, with margin for the corners
+SLOW_PERIOD = 1.6e-6
+
+# ngspice reports these in the log and may still exit with status 0
+FATAL_WORDS = ("error", "timestep too small", "aborted", "simulation interrupted",
+               "doanalyses:", "singular matrix")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Period deck
+# ------------------------------------------------------------------------------
+
+def stop_time(temp):
+    """Discard plus one period more than measured; the charge current is PTAT."""
+    return DISCARD + (PERIODS + 1) * SLOW_PERIOD * 300.15 / (temp + 273.15)
+
+
+def period_deck(header, netlist, temp, vdd, vddd, code, data_file):
+    """Deck of the plan's period bench: op with run low, run raised at once."""
+    if not 0 <= code < 32:
+        raise ValueError(f"trim code {code} is not one of 0 to 31")
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    trim_sources = "\n".join(
+        f"vtrim{4 - index} trim{4 - index}_drive 0 {{{'vddd' if bit else '0'}}}\n"
+        f"rtrim{4 - index} trim{4 - index}_drive trim{4 - index} 1k\n"
+        f"ctrim{4 - index} trim{4 - index} 0 5f"
+        for index, bit in enumerate(bits))
+
+    return f"""pantherm period run, code {code}
+.include {header}
+.temp {temp}
+.param vdd={vdd}
+.param vddd={vddd}
+* short steps ahead of comparator edges, to avoid 'timestep too small'
+.option trtol=1 rshunt=1e12
+.include {netlist}
+.include {ANALOG}
+
+* supplies and pins
+vdda vdda 0 {{vdd}}
+vdddd vddd 0 {{vddd}}
+{trim_sources}
+vrun run_drive 0 pwl(0 0 1n 0 2n {{vddd}})
+rrun run_drive run 1k
+crun run 0 5f
+xanalog vdda vddd 0 run trim4 trim3 trim2 trim1 trim0 osc_ptat osc_ref pantherm_analog
+
+* stdcell-sized loads on the oscillator outputs
+cptat osc_ptat 0 5f
+cref osc_ref 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+* The transient's own operating point is used, because a separate op ahead
+* of it left the transient's DC solution failing at some temperatures.
+save osc_ptat osc_ref xanalog.vptat xanalog.vref
+tran 10n {stop_time(temp):.3e}
+let op_vptat = v(xanalog.vptat)[0]
+let op_vref = v(xanalog.vref)[0]
+echo "op_vptat = $&op_vptat"
+echo "op_vref = $&op_vref"
+wrdata {data_file} v(osc_ptat) v(osc_ref)
+quit
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+def run_ngspice(deck_text, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
+                            cwd=folder, env=environment,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    for line in text.lower().splitlines():
+        if any(word in line for word in FATAL_WORDS) and "warning" not in line:
+            raise SimulationError(f"ngspice: {line.strip()} (see {log})")
+    return log
+
+
+def log_figures(text, names):
+    """Values of lines 'name = number' in an ngspice log; each must be there once."""
+    found = {}
+    for line in text.splitlines():
+        key, sign, value = line.partition("=")
+        key = key.strip()
+        if sign and key in names:
+            if key in found:
+                raise SimulationError(f"{key} printed twice")
+            try:
+                found[key] = float(value)
+            except ValueError:
+                raise SimulationError(f"{key}: not a number: {value.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def measure_mu(header, netlist, folder, name, temp, vdd, vddd, code):
+    """Periods, their ratio and the run-low VPTAT and VREF at one condition."""
+    data_file = Path(folder) / f"{name}.dat"
+    if data_file.exists():
+        data_file.unlink()
+    log = run_ngspice(period_deck(header, netlist, temp, vdd, vddd, code, data_file), folder, name)
+    try:
+        data = read_wrdata(data_file)
+        period_ptat, period_ref, mu = period_ratio(
+            data, "v(osc_ptat)", "v(osc_ref)", vddd / 2, DISCARD, PERIODS)
+    except WaveformError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    dc = log_figures(log.read_text(errors="replace"), ("op_vptat", "op_vref"))
+    return {"period_ptat": period_ptat, "period_ref": period_ref, "mu": mu,
+            "vptat": dc["op_vptat"], "vref": dc["op_vref"]}
