@@ -27,10 +27,69 @@ fix, block by block.
    with let disappeared, and a result named vptat clashed with the node of that name. The
    results are now kept in the const plot under their own names.
 
-2 Benches
+2 Converters
+============
+
+2.1 Comparator too slow
+   The first comparator, a mirror-load pair with a class-A second stage, took 13.7 to
+   16.8 ns, because its high-impedance nodes slewed from a clipped rail and Miller
+   capacitance added to it. Diode loads cross-coupled at 0.91, a minimum-size push-pull
+   second stage and a fifth tail copy bring the delay to 4.6 to 4.9 ns.
+
+2.2 Positive feedback rejected
+   Cross-coupling at 1.05 to 1.2 regenerated slowly (16 to 23 ns), and hysteresis would add
+   to both half-periods instead of cancelling with the chop. The loads stay below unity
+   cross-coupling.
+
+2.3 Kickback on VPTAT
+   VPTAT was pulled down by 0.056%, about 8 nA from VIN, because the swap controls were one
+   gate apart and the + input joined VIN and a grounded ramp at once. Non-overlapping
+   selects from a cross-coupled NOR pair bring the shift to -0.006 to -0.028%.
+
+2.4 Make-before-break overlap
+   Four slow stages in the overlap path added about 1.5 ns to the loop delay, and two
+   ordinary inverters gave too little overlap for regular oscillation. Two long-channel
+   inverters give about 1.5 ns of overlap.
+
+3 Logic
+=======
+
+3.1 Unknown-output check always fired
+   Icarus returns 1 from $isunknown on a concatenation, so every clock was flagged. The
+   testbench compares a reduction of the outputs with 1'bx instead.
+
+3.2 Reset never applied in the testbench
+   rst_n started at 0, so no falling edge reached the flops and they stayed unknown. The
+   testbench now starts rst_n unknown and drives it low at time 0.
+
+4 Benches
 =========
 
-2.1 Figures were not found
+4.1 Timestep too small at comparator edges
+   Transients stopped with 'timestep too small', at -40 C inside the bandgap's npn13G2 units
+   and elsewhere at vbpc, when a step landed inside a comparator edge. The ramp_pair alone
+   failed the same way. The options trtol=1 and rshunt=1e12 (1 pA at most on any node),
+   set for every bench, cure it and also let the whole-circuit deck find its operating
+   point. A gmin of 1e-10 also worked but loads the junctions, so it was not used.
+
+4.2 Operating point lost ahead of the transient
+   A period deck that ran op before tran saw the transient's own DC solution fail at 75 C
+   after the op had converged. The period decks now take the transient's operating point
+   and read VPTAT and VREF from its first point.
+
+4.3 Step size and period accuracy
+   Without trtol=1, steps of 5 ns moved mu by 0.35%. With trtol=1, a 10 ns step limit and a
+   1 ns limit give mu within 6e-7 of each other at 27 C, so the period decks use 10 ns.
+
+4.4 Supply integral failed
+   ngspice's meas in control mode does not accept par(), so the supply current sum of the
+   whole-circuit deck is built with let first.
+
+4.5 Edge count off by one
+   With 1 ns steps, counting exactly at the ends of the gate window gave 63 periods instead
+   of 64. Both ends of the count window are moved 100 ns past the gate edges.
+
+4.6 Figures were not found
    Benches printed drift.tc_ppm and similar names, and signoff reported that no line
    'tc_ppm = number' was printed. Signoff adds the bench name itself, so every bench
    prints the bare figure name.

@@ -7,11 +7,11 @@
 from pantherm.trim import Design
 
 DESIGN = Design(
-    mu_target   = 0.7033778,
-    step        = 0.0016673,
-    delay_share = 0.0112064,
-    slope_c     = 407.6082,
-    offset_c    = -260.2963,
+    mu_target   = 0.7030473,
+    step        = 0.0016672,
+    delay_share = 0.0100616,
+    slope_c     = 407.3485,
+    offset_c    = -259.9911,
 )
 
-# worst error of the reading line over -40 to 125 C: 0.690 C
+# worst error of the reading line over -40 to 125 C: 0.703 C

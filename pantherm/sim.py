@@ -50,8 +50,6 @@ def period_deck(header, netlist, temp, vdd, vddd, code, data_file):
 .temp {temp}
 .param vdd={vdd}
 .param vddd={vddd}
-* short steps ahead of comparator edges, to avoid 'timestep too small'
-.option trtol=1 rshunt=1e12
 .include {netlist}
 .include {ANALOG}
 

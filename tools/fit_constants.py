@@ -33,7 +33,7 @@ TYPICAL = """* typical corner, no mismatch
 .lib {models}/cornerCAP.lib cap_typ
 .lib {models}/cornerHBT.lib hbt_typ
 .lib {models}/cornerDIO.lib dio_tt
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=1e-4 trtol=1 rshunt=1e12
 """
 
 

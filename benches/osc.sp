@@ -1,0 +1,128 @@
+pantherm osc: oscillator periods at trim codes 0 and 31
+* ==============================================================================
+* osc.sp    converter periods, fastest clock and largest mu
+* ==============================================================================
+* The operating point is taken with run low, so the bandgap has settled and
+* every ramp sits at ground. Run then rises once, the first 2 us are dropped
+* (five time constants of the VIN decoupling) and four full periods of each
+* oscillator are timed.
+
+.include $ROOT/blocks/pantherm_analog.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+VDDA   vdda_src 0 {vdd}
+RDDA   vdda_src vdda 1
+VDDD   vddd_src 0 {vddd}
+RDDD   vddd_src vddd 1
+VHALF  half     0 {vddd/2}
+
+* ------------------------------------------------------------------------------
+* Trim pins, code 0 first
+* ------------------------------------------------------------------------------
+VT4    t4_src   0 0
+VT3    t3_src   0 0
+VT2    t2_src   0 0
+VT1    t1_src   0 0
+VT0    t0_src   0 0
+RT4    t4_src   t4 1k
+RT3    t3_src   t3 1k
+RT2    t2_src   t2 1k
+RT1    t1_src   t1 1k
+RT0    t0_src   t0 1k
+
+* ------------------------------------------------------------------------------
+* Run, one 1 ns edge at 20 ns
+* ------------------------------------------------------------------------------
+VRUN   run_src  0 PWL(0 0 20n 0 21n {vddd})
+RRUN   run_src  run 1k
+CRUN   run      0 5f
+
+* ------------------------------------------------------------------------------
+* Macro and logic-input loads
+* ------------------------------------------------------------------------------
+XANA   vdda vddd 0 run t4 t3 t2 t1 t0 osc_ptat osc_ref pantherm_analog
+CPTAT  osc_ptat 0 10f
+CREF   osc_ref  0 10f
+
+.control
+save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src)
+
+* ------------------------------------------------------------------------------
+* Four full periods after the first 2 us, code 0 then code 31
+* ------------------------------------------------------------------------------
+* One code a run keeps the matrix to one macro. The code-0 run lasts until the
+* slowest VREF clock (2 us a period at ss and -40 C) has made four periods.
+* VREF does not depend on the code, so the code-31 run times only the PTAT
+* clock and stops earlier. A failed measure leaves its vector undefined, so
+* the figures below cannot be formed and the run is void.
+tran 1n 12u
+meas tran p0_start when v(osc_ptat)=v(half) cross=1 td=2u
+meas tran p0_end   when v(osc_ptat)=v(half) cross=9 td=2u
+meas tran r0_start when v(osc_ref)=v(half)  cross=1 td=2u
+meas tran r0_end   when v(osc_ref)=v(half)  cross=9 td=2u
+let tp0 = (p0_end - p0_start) / 4
+let tr0 = (r0_end - r0_start) / 4
+meas tran vptat0 avg v(xana.vptat) from=p0_start to=p0_end
+meas tran vref0  avg v(xana.vref)  from=r0_start to=r0_end
+let vhigh = v(vddd_src)[0]
+
+alter VT4 dc = $&vhigh
+alter VT3 dc = $&vhigh
+alter VT2 dc = $&vhigh
+alter VT1 dc = $&vhigh
+alter VT0 dc = $&vhigh
+tran 1n 8u
+meas tran p31_start when v(osc_ptat)=v(half) cross=1 td=2u
+meas tran p31_end   when v(osc_ptat)=v(half) cross=9 td=2u
+let tp31 = (p31_end - p31_start) / 4
+
+* ------------------------------------------------------------------------------
+* VPTAT shift from switching, code 31
+* ------------------------------------------------------------------------------
+meas tran vptat_idle avg v(xana.vptat) from=10n to=19n
+meas tran vptat_run  avg v(xana.vptat) from=p31_start to=p31_end
+let kick = (vptat_run - vptat_idle) / vptat_idle * 100
+
+* ------------------------------------------------------------------------------
+* Half-period law of the PTAT converter, t = a VIN + b, from the two codes
+* ------------------------------------------------------------------------------
+let slope = (tp31 - tran1.tp0) / 2 / (vptat_run - tran1.vptat0)
+let delay = tran1.tp0 / 2 - slope * tran1.vptat0
+let slope_ns_v = slope * 1e9
+let delay_ns   = delay * 1e9
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let fmax = 1e-6 / tran1.tp0
+if 1e-6 / tran1.tr0 > fmax
+  let fmax = 1e-6 / tran1.tr0
+end
+if 1e-6 / tp31 > fmax
+  let fmax = 1e-6 / tp31
+end
+let mu0    = tran1.tp0 / tran1.tr0
+let mu31   = tp31 / tran1.tr0
+let tp0_ns  = tran1.tp0 * 1e9
+let tr0_ns  = tran1.tr0 * 1e9
+let tp31_ns = tp31 * 1e9
+let vptat0_v  = tran1.vptat0
+let vptat31_v = vptat_run
+let vref_v    = tran1.vref0
+echo "fmax_mhz = $&fmax"
+echo "mu_max = $&mu31"
+echo "mu_min = $&mu0"
+echo "vptat_kick_pct = $&kick"
+echo "tp0_ns = $&tp0_ns"
+echo "tr0_ns = $&tr0_ns"
+echo "tp31_ns = $&tp31_ns"
+echo "vptat0_v = $&vptat0_v"
+echo "vptat31_v = $&vptat31_v"
+echo "vref_v = $&vref_v"
+echo "slope_ns_v = $&slope_ns_v"
+echo "delay_ns = $&delay_ns"
+.endc
+
+.end

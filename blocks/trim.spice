@@ -1,0 +1,194 @@
+* ==============================================================================
+* trim.spice    reference strings, VPTAT tap tree and level-up
+* ==============================================================================
+
+.subckt trim VDDA VDDD VSS VBP VBPC E3 VREF VPTAT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+
+* ------------------------------------------------------------------------------
+* PTAT copies, 2.5 uA each
+* ------------------------------------------------------------------------------
+* Same pair as the core mirror (XMP and XMPC in the bandgap), so each copy
+* gives the core branch current.
+XMPREF1   REFS1 VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
+XMPCREF1  VREF  VBPC  REFS1 VDDA sg13_hv_pmos w=4u l=4u
+XMPREF2   REFS2 VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
+XMPCREF2  VREF  VBPC  REFS2 VDDA sg13_hv_pmos w=4u l=4u
+XMPREF3   REFS3 VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
+XMPCREF3  VREF  VBPC  REFS3 VDDA sg13_hv_pmos w=4u l=4u
+XMPREF4   REFS4 VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
+XMPCREF4  VREF  VBPC  REFS4 VDDA sg13_hv_pmos w=4u l=4u
+XMPPT1    PTS1  VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
+XMPCPT1   T31   VBPC  PTS1  VDDA sg13_hv_pmos w=4u l=4u
+XMPPT2    PTS2  VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
+XMPCPT2   T31   VBPC  PTS2  VDDA sg13_hv_pmos w=4u l=4u
+XMPPT3    PTS3  VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
+XMPCPT3   T31   VBPC  PTS3  VDDA sg13_hv_pmos w=4u l=4u
+XMPPT4    PTS4  VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
+XMPCPT4   T31   VBPC  PTS4  VDDA sg13_hv_pmos w=4u l=4u
+
+* ------------------------------------------------------------------------------
+* VREF string
+* ------------------------------------------------------------------------------
+* Length sets VREF at the npn13G2 zero-TC point (about 1.04 V at 10 uA).
+XRREF  VREF  E3  VSS rppd w=2u l=300.5u
+
+* ------------------------------------------------------------------------------
+* VPTAT string, 32 taps
+* ------------------------------------------------------------------------------
+* Tap k sits at R16 x 1.00167^(k-16) above VSS (R16 = 72.9 kOhm), so every
+* code step scales VPTAT by 0.167 %. Segment lengths include the rppd heads
+* (35 Ohm at w=2u, 17.5 Ohm at w=4u).
+XRT00  T00   VSS VSS rppd w=2u l=548.903u
+XRT01  T01   T00 VSS rppd w=4u l=1.559u
+XRT02  T02   T01 VSS rppd w=4u l=1.562u
+XRT03  T03   T02 VSS rppd w=4u l=1.565u
+XRT04  T04   T03 VSS rppd w=4u l=1.568u
+XRT05  T05   T04 VSS rppd w=4u l=1.571u
+XRT06  T06   T05 VSS rppd w=4u l=1.574u
+XRT07  T07   T06 VSS rppd w=4u l=1.577u
+XRT08  T08   T07 VSS rppd w=4u l=1.580u
+XRT09  T09   T08 VSS rppd w=4u l=1.583u
+XRT10  T10   T09 VSS rppd w=4u l=1.586u
+XRT11  T11   T10 VSS rppd w=4u l=1.589u
+XRT12  T12   T11 VSS rppd w=4u l=1.593u
+XRT13  T13   T12 VSS rppd w=4u l=1.596u
+XRT14  T14   T13 VSS rppd w=4u l=1.599u
+XRT15  T15   T14 VSS rppd w=4u l=1.602u
+XRT16  T16   T15 VSS rppd w=4u l=1.605u
+XRT17  T17   T16 VSS rppd w=4u l=1.608u
+XRT18  T18   T17 VSS rppd w=4u l=1.611u
+XRT19  T19   T18 VSS rppd w=4u l=1.614u
+XRT20  T20   T19 VSS rppd w=4u l=1.618u
+XRT21  T21   T20 VSS rppd w=4u l=1.621u
+XRT22  T22   T21 VSS rppd w=4u l=1.624u
+XRT23  T23   T22 VSS rppd w=4u l=1.627u
+XRT24  T24   T23 VSS rppd w=4u l=1.630u
+XRT25  T25   T24 VSS rppd w=4u l=1.633u
+XRT26  T26   T25 VSS rppd w=4u l=1.637u
+XRT27  T27   T26 VSS rppd w=4u l=1.640u
+XRT28  T28   T27 VSS rppd w=4u l=1.643u
+XRT29  T29   T28 VSS rppd w=4u l=1.646u
+XRT30  T30   T29 VSS rppd w=4u l=1.649u
+XRT31  T31   T30 VSS rppd w=4u l=1.653u
+
+* ------------------------------------------------------------------------------
+* Level-up, VDDD to VDDA
+* ------------------------------------------------------------------------------
+* XNLkB takes the trim bit on its source, so no VDDD inverter is needed. The
+* latch PMOS are kept weak because the NMOS gates see only 1.08 V at ss.
+XNL0A  SEL0N TRIM0 VSS    VSS  sg13_hv_nmos w=2u l=0.5u
+XNL0B  SEL0  VDDD  TRIM0  VSS  sg13_hv_nmos w=2u l=0.5u
+XPL0A  SEL0N SEL0  VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+XPL0B  SEL0  SEL0N VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+
+XNL1A  SEL1N TRIM1 VSS    VSS  sg13_hv_nmos w=2u l=0.5u
+XNL1B  SEL1  VDDD  TRIM1  VSS  sg13_hv_nmos w=2u l=0.5u
+XPL1A  SEL1N SEL1  VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+XPL1B  SEL1  SEL1N VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+
+XNL2A  SEL2N TRIM2 VSS    VSS  sg13_hv_nmos w=2u l=0.5u
+XNL2B  SEL2  VDDD  TRIM2  VSS  sg13_hv_nmos w=2u l=0.5u
+XPL2A  SEL2N SEL2  VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+XPL2B  SEL2  SEL2N VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+
+XNL3A  SEL3N TRIM3 VSS    VSS  sg13_hv_nmos w=2u l=0.5u
+XNL3B  SEL3  VDDD  TRIM3  VSS  sg13_hv_nmos w=2u l=0.5u
+XPL3A  SEL3N SEL3  VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+XPL3B  SEL3  SEL3N VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+
+XNL4A  SEL4N TRIM4 VSS    VSS  sg13_hv_nmos w=2u l=0.5u
+XNL4B  SEL4  VDDD  TRIM4  VSS  sg13_hv_nmos w=2u l=0.5u
+XPL4A  SEL4N SEL4  VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+XPL4B  SEL4  SEL4N VDDA   VDDA sg13_hv_pmos w=0.5u l=2u
+
+* ------------------------------------------------------------------------------
+* Tap tree
+* ------------------------------------------------------------------------------
+* NMOS pass gates are enough, because the tree carries no DC current and VPTAT
+* stays below 1.1 V. Level b picks the odd child when TRIM[b] is high.
+* level 0
+XSW0_00 N1_00  SEL0N T00    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_01 N1_00  SEL0  T01    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_02 N1_01  SEL0N T02    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_03 N1_01  SEL0  T03    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_04 N1_02  SEL0N T04    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_05 N1_02  SEL0  T05    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_06 N1_03  SEL0N T06    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_07 N1_03  SEL0  T07    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_08 N1_04  SEL0N T08    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_09 N1_04  SEL0  T09    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_10 N1_05  SEL0N T10    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_11 N1_05  SEL0  T11    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_12 N1_06  SEL0N T12    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_13 N1_06  SEL0  T13    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_14 N1_07  SEL0N T14    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_15 N1_07  SEL0  T15    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_16 N1_08  SEL0N T16    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_17 N1_08  SEL0  T17    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_18 N1_09  SEL0N T18    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_19 N1_09  SEL0  T19    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_20 N1_10  SEL0N T20    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_21 N1_10  SEL0  T21    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_22 N1_11  SEL0N T22    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_23 N1_11  SEL0  T23    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_24 N1_12  SEL0N T24    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_25 N1_12  SEL0  T25    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_26 N1_13  SEL0N T26    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_27 N1_13  SEL0  T27    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_28 N1_14  SEL0N T28    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_29 N1_14  SEL0  T29    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_30 N1_15  SEL0N T30    VSS sg13_hv_nmos w=1u l=0.5u
+XSW0_31 N1_15  SEL0  T31    VSS sg13_hv_nmos w=1u l=0.5u
+* level 1
+XSW1_00 N2_00  SEL1N N1_00  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_01 N2_00  SEL1  N1_01  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_02 N2_01  SEL1N N1_02  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_03 N2_01  SEL1  N1_03  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_04 N2_02  SEL1N N1_04  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_05 N2_02  SEL1  N1_05  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_06 N2_03  SEL1N N1_06  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_07 N2_03  SEL1  N1_07  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_08 N2_04  SEL1N N1_08  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_09 N2_04  SEL1  N1_09  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_10 N2_05  SEL1N N1_10  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_11 N2_05  SEL1  N1_11  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_12 N2_06  SEL1N N1_12  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_13 N2_06  SEL1  N1_13  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_14 N2_07  SEL1N N1_14  VSS sg13_hv_nmos w=1u l=0.5u
+XSW1_15 N2_07  SEL1  N1_15  VSS sg13_hv_nmos w=1u l=0.5u
+* level 2
+XSW2_00 N3_00  SEL2N N2_00  VSS sg13_hv_nmos w=1u l=0.5u
+XSW2_01 N3_00  SEL2  N2_01  VSS sg13_hv_nmos w=1u l=0.5u
+XSW2_02 N3_01  SEL2N N2_02  VSS sg13_hv_nmos w=1u l=0.5u
+XSW2_03 N3_01  SEL2  N2_03  VSS sg13_hv_nmos w=1u l=0.5u
+XSW2_04 N3_02  SEL2N N2_04  VSS sg13_hv_nmos w=1u l=0.5u
+XSW2_05 N3_02  SEL2  N2_05  VSS sg13_hv_nmos w=1u l=0.5u
+XSW2_06 N3_03  SEL2N N2_06  VSS sg13_hv_nmos w=1u l=0.5u
+XSW2_07 N3_03  SEL2  N2_07  VSS sg13_hv_nmos w=1u l=0.5u
+* level 3
+XSW3_00 N4_00  SEL3N N3_00  VSS sg13_hv_nmos w=1u l=0.5u
+XSW3_01 N4_00  SEL3  N3_01  VSS sg13_hv_nmos w=1u l=0.5u
+XSW3_02 N4_01  SEL3N N3_02  VSS sg13_hv_nmos w=1u l=0.5u
+XSW3_03 N4_01  SEL3  N3_03  VSS sg13_hv_nmos w=1u l=0.5u
+* level 4
+XSW4_00 VPTAT  SEL4N N4_00  VSS sg13_hv_nmos w=1u l=0.5u
+XSW4_01 VPTAT  SEL4  N4_01  VSS sg13_hv_nmos w=1u l=0.5u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+CW1    VREF   VSS 10f
+CW2    VPTAT  VSS 10f
+CW3    T31    VSS 5f
+CWS0   SEL0   VSS 5f
+CWSN0  SEL0N  VSS 5f
+CWS1   SEL1   VSS 5f
+CWSN1  SEL1N  VSS 5f
+CWS2   SEL2   VSS 5f
+CWSN2  SEL2N  VSS 5f
+CWS3   SEL3   VSS 5f
+CWSN3  SEL3N  VSS 5f
+CWS4   SEL4   VSS 5f
+CWSN4  SEL4N  VSS 5f
+
+.ends trim
