@@ -54,8 +54,11 @@ def period_deck(header, netlist, temp, vdd, vddd, code, data_file):
 .include {ANALOG}
 
 * supplies and pins
-vdda vdda 0 {{vdd}}
-vdddd vddd 0 {{vddd}}
+* The 1 ohm source resistance lets the DC solution converge at ss and 3.0 V.
+vdda vdda_source 0 {{vdd}}
+rdda vdda_source vdda 1
+vdddd vddd_source 0 {{vddd}}
+rdddd vddd_source vddd 1
 {trim_sources}
 vrun run_drive 0 pwl(0 0 1n 0 2n {{vddd}})
 rrun run_drive run 1k

@@ -26,7 +26,33 @@ during 8192 PTAT periods, so the code is 8192·Tp/Tr, and the reading is T = A·
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/pantherm.toml` in CI, with the blocks
+as schematic transistor netlists (no block is drawn yet, so no figure is extracted and none
+comes from the model). The limit is the specification's, and the worst corner is given.
+
+| Row | Bench | Figure, worst over corners | Limit | Status |
+|---|---|---|---|---|
+| whole_typical | whole | +0.004 count at tt (codes 45 and 45, 64·Tp/Tr = 44.996) | ±1 count | met |
+| whole | whole | WHOLE_CORNERS | ±1 count | WHOLE_STATUS |
+| supply_current | whole | 70.3 uA at tt, 27 C | ≤ 160 uA | met |
+| reading_error | reading | READING_WORST | ±3.0 C | READING_STATUS |
+| trim_coverage | trim | TRIM_WORST | ±0.3 C | unmet, pending |
+| osc_frequency | osc | 1.430 MHz at ff_hot, -40 C | ≤ 10 MHz | met |
+| vref_drift | drift | 16.3 ppm/C at ff_hot (8.7 at tt, 14.8 at ss_cold) | ≤ 60 ppm/C | met |
+| startup | startup | 6.54 us at ss_cold | ≤ 20 us | met |
+| model_agreement | none | model not built | ±0.3 C | pending |
+| logic_bench, logic_reset | none | not built as benches | 0 | pending |
+| flow_clock, flow_setup, flow_hold, flow_route | none | flow not built | | pending |
+| trim_step_min, trim_step_max (project) | trim_steps | 0.1664 to 0.1670% a code | 0.15 to 0.185% | met |
+| mu_max (project) | osc | 0.9752 at ff_hot, 125 C, code 31 | ≤ 0.97 | unmet, pending |
+| untrimmed_spread (stretch) | trim | UNTRIMMED | ±5 C at 3 sigma | stretch, unmet |
+| resolution (stretch) | none | model not built | ≤ 0.1 C | stretch, not run |
+
+At the typical corner and 27 C, VREF is 1.0418 V, VPTAT at code 16 is 0.7293 V and the
+period ratio is 0.7030 (Tp 893.5 ns, Tr 1270.9 ns), from the drift bench and
+`make constants`. The reading line fitted on the typical schematic is
+T = 407.35·mu - 259.99 C, with a worst error of 0.70 C over -40 to 125 C. The list of
+rows and parts not yet met or built is `signoff/pending`.
 
 ## 2 Use
 
