@@ -89,7 +89,33 @@ fix, block by block.
    With 1 ns steps, counting exactly at the ends of the gate window gave 63 periods instead
    of 64. Both ends of the count window are moved 100 ns past the gate edges.
 
-4.6 Figures were not found
+4.6 No operating point at ss and 3.0 V
+   The period decks of the reading and trim benches found no DC solution at ss, 27 C and
+   3.0 V, and the run stopped with 'transient op failed'. A 1 ohm source resistance on
+   each supply cured the trim runs, and starting guesses (.nodeset) for VBP, VBPC, E3,
+   VREF and VPTAT cured the reading run. The converged values differ from the guesses.
+
+4.7 Figures were not found
    Benches printed drift.tc_ppm and similar names, and signoff reported that no line
    'tc_ppm = number' was printed. Signoff adds the bench name itself, so every bench
    prints the bare figure name.
+
+5 Open failures
+===============
+
+5.1 Whole circuit at ff_hot
+   The whole-circuit transient at ff_hot stops with 'timestep too small' at the run
+   level-up latch of ramp_pair (node runlb) when run rises at 2.03 us, so no code is
+   printed. The osc bench, which raises run through a resistor from a source, runs at
+   ff_hot. Not mended yet.
+
+5.2 Parts outside the trim range
+   Three of 24 mismatch samples read more than 8 C off untrimmed, outside the range of the
+   five trim bits. The spread comes from the npn13G2 arrays (about 2.4 C), the PMOS mirrors
+   (about 1.7 C) and the NMOS pair, from the bandgap block's own mismatch runs. Larger
+   mirror units slowed the start-up past 20 us (see 1.3). Not mended yet.
+
+5.3 CI time
+   A whole-bench run takes 35 to 55 minutes of one core, because each comparator edge
+   takes about 285 time points at about 9 ms a point. The full CI run took 70 minutes
+   against the 30 minute aim. Not mended yet.

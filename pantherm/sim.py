@@ -38,6 +38,8 @@ def period_deck(header, netlist, temp, vdd, vddd, code, data_file):
     """Deck of the plan's period bench: op with run low, run raised at once."""
     if not 0 <= code < 32:
         raise ValueError(f"trim code {code} is not one of 0 to 31")
+    e3_guess = 0.65 - 0.0018 * (temp - 27)
+    vptat_guess = 0.73 * (temp + 273.15) / 300.15
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
     trim_sources = "\n".join(
         f"vtrim{4 - index} trim{4 - index}_drive 0 {{{'vddd' if bit else '0'}}}\n"
@@ -53,8 +55,13 @@ def period_deck(header, netlist, temp, vdd, vddd, code, data_file):
 .include {netlist}
 .include {ANALOG}
 
+* bias guesses
+* Without them, and without the 1 ohm source resistance, the DC solution
+* fails at ss and 3.0 V. Both only guide it; the converged values differ.
+.nodeset v(xanalog.vbp)={{vdd-1.3}} v(xanalog.vbpc)={{vdd-1.55}} v(xanalog.e3)={e3_guess:.3f}
+.nodeset v(xanalog.vref)=1.04 v(xanalog.vptat)={vptat_guess:.3f}
+
 * supplies and pins
-* The 1 ohm source resistance lets the DC solution converge at ss and 3.0 V.
 vdda vdda_source 0 {{vdd}}
 rdda vdda_source vdda 1
 vdddd vddd_source 0 {{vddd}}

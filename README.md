@@ -33,10 +33,10 @@ comes from the model). The limit is the specification's, and the worst corner is
 | Row | Bench | Figure, worst over corners | Limit | Status |
 |---|---|---|---|---|
 | whole_typical | whole | +0.004 count at tt (codes 45 and 45, 64·Tp/Tr = 44.996) | ±1 count | met |
-| whole | whole | WHOLE_CORNERS | ±1 count | WHOLE_STATUS |
+| whole | whole | +0.004 at tt, -0.49 at ss_cold (codes 34 and 34); no code at ff_hot, where the transient stops at the run level shifter | ±1 count | unmet at ff_hot, pending |
 | supply_current | whole | 70.3 uA at tt, 27 C | ≤ 160 uA | met |
-| reading_error | reading | READING_WORST | ±3.0 C | READING_STATUS |
-| trim_coverage | trim | TRIM_WORST | ±0.3 C | unmet, pending |
+| reading_error | reading | +1.34 C at ff_hot, 125 C (tt -0.61 to +0.70 C); no figure yet at ss_cold, 27 C, whose run found no operating point | ±3.0 C | open, see below |
+| trim_coverage | trim | +2.07 C at ff_hot sample 4, which lies outside the trim range; the 21 samples inside it trim to within ±0.27 C | ±0.3 C | unmet, pending |
 | osc_frequency | osc | 1.430 MHz at ff_hot, -40 C | ≤ 10 MHz | met |
 | vref_drift | drift | 16.3 ppm/C at ff_hot (8.7 at tt, 14.8 at ss_cold) | ≤ 60 ppm/C | met |
 | startup | startup | 6.54 us at ss_cold | ≤ 20 us | met |
@@ -45,7 +45,7 @@ comes from the model). The limit is the specification's, and the worst corner is
 | flow_clock, flow_setup, flow_hold, flow_route | none | flow not built | | pending |
 | trim_step_min, trim_step_max (project) | trim_steps | 0.1664 to 0.1670% a code | 0.15 to 0.185% | met |
 | mu_max (project) | osc | 0.9752 at ff_hot, 125 C, code 31 | ≤ 0.97 | unmet, pending |
-| untrimmed_spread (stretch) | trim | UNTRIMMED | ±5 C at 3 sigma | stretch, unmet |
+| untrimmed_spread (stretch) | trim | -6.36 to +8.27 C over the 8 samples at tt | ±5 C at 3 sigma | stretch, unmet |
 | resolution (stretch) | none | model not built | ≤ 0.1 C | stretch, not run |
 
 At the typical corner and 27 C, VREF is 1.0418 V, VPTAT at code 16 is 0.7293 V and the
@@ -53,6 +53,11 @@ period ratio is 0.7030 (Tp 893.5 ns, Tr 1270.9 ns), from the drift bench and
 `make constants`. The reading line fitted on the typical schematic is
 T = 407.35·mu - 259.99 C, with a worst error of 0.70 C over -40 to 125 C. The list of
 rows and parts not yet met or built is `signoff/pending`.
+
+The reading row at ss_cold and 27 C had no figure in the last CI run, because the DC
+solution of its reading run failed. The period decks now give the bias nodes a starting
+guess, with which that run converges when simulated alone, but no full CI run has yet
+confirmed it.
 
 ## 2 Use
 
