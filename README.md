@@ -35,7 +35,7 @@ comes from the model). The limit is the specification's, and the worst corner is
 | whole_typical | whole | +0.004 count at tt (codes 45 and 45, 64·Tp/Tr = 44.996) | ±1 count | met |
 | whole | whole | +0.004 at tt, -0.49 at ss_cold (codes 34 and 34); no code at ff_hot, where the transient stops at the run level shifter | ±1 count | unmet at ff_hot, pending |
 | supply_current | whole | 70.3 uA at tt, 27 C | ≤ 160 uA | met |
-| reading_error | reading | +1.34 C at ff_hot, 125 C (tt -0.61 to +0.70 C); no figure yet at ss_cold, 27 C, whose run found no operating point | ±3.0 C | open, see below |
+| reading_error | reading | +1.34 C at ff_hot, 125 C (tt -0.61 to +0.70 C, ss_cold -0.54 to +0.94 C); schematic converters, the row asks for extracted ones | ±3.0 C | met on the schematic |
 | trim_coverage | trim | +2.07 C at ff_hot sample 4, which lies outside the trim range; the 21 samples inside it trim to within ±0.27 C | ±0.3 C | unmet, pending |
 | osc_frequency | osc | 1.430 MHz at ff_hot, -40 C | ≤ 10 MHz | met |
 | vref_drift | drift | 16.3 ppm/C at ff_hot (8.7 at tt, 14.8 at ss_cold) | ≤ 60 ppm/C | met |
@@ -54,10 +54,10 @@ period ratio is 0.7030 (Tp 893.5 ns, Tr 1270.9 ns), from the drift bench and
 T = 407.35·mu - 259.99 C, with a worst error of 0.70 C over -40 to 125 C. The list of
 rows and parts not yet met or built is `signoff/pending`.
 
-The reading row at ss_cold and 27 C had no figure in the last CI run, because the DC
+The reading row at ss_cold and 27 C had no figure in the last full CI run, because the DC
 solution of its reading run failed. The period decks now give the bias nodes a starting
-guess, with which that run converges when simulated alone, but no full CI run has yet
-confirmed it.
+guess, and the figure of -0.54 C comes from `signoff sim signoff/pantherm.toml reading
+--corner ss_cold --at temp=27` alone. No full CI run has yet included that change.
 
 ## 2 Use
 
