@@ -117,5 +117,5 @@ fix, block by block.
 
 5.3 CI time
    A whole-bench run takes 35 to 55 minutes of one core, because each comparator edge
-   takes about 285 time points at about 9 ms a point. The full CI run took 70 minutes
+   takes about 285 time points at about 9 ms a point. The full CI runs took 48 and 70 minutes
    against the 30 minute aim. Not mended yet.
