@@ -20,6 +20,32 @@ SLOW_PERIOD = 1.6e-6
 FATAL_WORDS = ("error", "timestep too small", "aborted", "simulation interrupted",
                "doanalyses:", "singular matrix")
 
+# typical corner without mismatch, for the constants and make convert
+TYPICAL_FOLDER = ROOT / "build" / "fit"
+TYPICAL_VDD    = 3.3
+TYPICAL_VDDD   = 1.2
+BLOCKS         = ("bandgap", "trim", "ramp_pair")
+
+TYPICAL = """* typical corner, no mismatch
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerDIO.lib dio_tt
+.option num_threads=1 method=gear reltol=1e-4 trtol=1 rshunt=1e12
+"""
+
+
+def typical_inputs():
+    TYPICAL_FOLDER.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = TYPICAL_FOLDER / "header.spice"
+    header.write_text(TYPICAL.format(models=models))
+    netlist = TYPICAL_FOLDER / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT / 'blocks' / block}.spice\n" for block in BLOCKS))
+    return header, netlist
+
 
 class SimulationError(RuntimeError):
     pass

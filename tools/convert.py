@@ -12,11 +12,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from fit_constants import FOLDER, VDD, VDDD, write_inputs            # noqa: E402
 from pantherm.constants import DESIGN                                # noqa: E402
-from pantherm.sim import measure_mu                                  # noqa: E402
+from pantherm.sim import (TYPICAL_FOLDER, TYPICAL_VDD, TYPICAL_VDDD,  # noqa: E402
+                          measure_mu, typical_inputs)
 from pantherm.trim import FULL_SCALE, reading_c                      # noqa: E402
 
 
@@ -26,8 +25,9 @@ def main():
     parser.add_argument("--code", type=int, default=16)
     args = parser.parse_args()
 
-    header, netlist = write_inputs()
-    result = measure_mu(header, netlist, FOLDER, "convert", args.temp, VDD, VDDD, args.code)
+    header, netlist = typical_inputs()
+    result = measure_mu(header, netlist, TYPICAL_FOLDER, "convert", args.temp,
+                        TYPICAL_VDD, TYPICAL_VDDD, args.code)
     mu = result["mu"]
     print(f"Tp {result['period_ptat'] * 1e9:.2f} ns, Tr {result['period_ref'] * 1e9:.2f} ns")
     print(f"code {round(FULL_SCALE * mu)} (mu {mu:.6f}) at trim code {args.code}")

@@ -8,7 +8,6 @@ Usage: python3 tools/fit_constants.py [--jobs N] [--check]
 """
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,36 +15,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pantherm.fit import delay_share, minimax_line, trim_step        # noqa: E402
-from pantherm.sim import ROOT, measure_mu                            # noqa: E402
+from pantherm.sim import (ROOT, TYPICAL_FOLDER, TYPICAL_VDD,        # noqa: E402
+                          TYPICAL_VDDD, measure_mu, typical_inputs)
 from pantherm.trim import CENTRE_CODE, CODES                         # noqa: E402
 
 TEMPS   = (-40, -15, 10, 27, 50, 75, 100, 125)
-VDD     = 3.3
-VDDD    = 1.2
-FOLDER  = ROOT / "build" / "fit"
 OUTPUT  = ROOT / "pantherm" / "constants.py"
-BLOCKS  = ("bandgap", "trim", "ramp_pair")
-
-TYPICAL = """* typical corner, no mismatch
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
-.lib {models}/cornerDIO.lib dio_tt
-.option num_threads=1 method=gear reltol=1e-4 trtol=1 rshunt=1e12
-"""
-
-
-def write_inputs():
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    header = FOLDER / "header.spice"
-    header.write_text(TYPICAL.format(models=models))
-    netlist = FOLDER / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / 'blocks' / block}.spice\n" for block in BLOCKS))
-    return header, netlist
-
 
 def render(values):
     lines = [
@@ -79,13 +54,13 @@ def main():
                         help="fail if the committed file differs from a new fit")
     args = parser.parse_args()
 
-    header, netlist = write_inputs()
+    header, netlist = typical_inputs()
     runs = [(f"t{temp}", temp, CENTRE_CODE) for temp in TEMPS]
     runs += [("code0", 27, 0), (f"code{CODES - 1}", 27, CODES - 1)]
 
     def one(run):
         name, temp, code = run
-        return name, measure_mu(header, netlist, FOLDER, name, temp, VDD, VDDD, code)
+        return name, measure_mu(header, netlist, TYPICAL_FOLDER, name, temp, TYPICAL_VDD, TYPICAL_VDDD, code)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(pool.map(one, runs))
