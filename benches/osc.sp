@@ -46,8 +46,37 @@ XANA   vdda vddd 0 run t4 t3 t2 t1 t0 osc_ptat osc_ref pantherm_analog
 CPTAT  osc_ptat 0 10f
 CREF   osc_ref  0 10f
 
+* ------------------------------------------------------------------------------
+* End of each run
+* ------------------------------------------------------------------------------
+* Rising edges after 2 us are counted to five, which covers the nine crossings
+* timed below, and each run stops once the clocks that it times are counted.
+VWIN   window   0 PWL(0 0 2u 0 2.001u {vddd})
+.model edge_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
+.model stop_bridge dac_bridge out_low=0 out_high=1 out_undef=0
+.model count_flop  d_dff
+.model count_and   d_and
+.model count_inv   d_inverter
+AEDGES [osc_ptat osc_ref window] [d_ptat d_ref d_window] edge_bridge
+AHOLD  d_window d_hold count_inv
+
+APTAT0 d_ptat_n0 d_ptat    null d_hold d_ptat_b0 d_ptat_n0 count_flop
+APTAT1 d_ptat_n1 d_ptat_n0 null d_hold d_ptat_b1 d_ptat_n1 count_flop
+APTAT2 d_ptat_n2 d_ptat_n1 null d_hold d_ptat_b2 d_ptat_n2 count_flop
+APTAT5 [d_ptat_b0 d_ptat_b2] d_ptat_five count_and
+APTATK d_window d_ptat_five null d_hold d_ptat_full d_ptat_open count_flop
+
+AREF0  d_ref_n0 d_ref    null d_hold d_ref_b0 d_ref_n0 count_flop
+AREF1  d_ref_n1 d_ref_n0 null d_hold d_ref_b1 d_ref_n1 count_flop
+AREF2  d_ref_n2 d_ref_n1 null d_hold d_ref_b2 d_ref_n2 count_flop
+AREF5  [d_ref_b0 d_ref_b2] d_ref_five count_and
+AREFK  d_window d_ref_five null d_hold d_ref_full d_ref_open count_flop
+
+ABOTH  [d_ptat_full d_ref_full] d_both_full count_and
+ADONE  [d_ptat_full d_both_full] [ptat_counted both_counted] stop_bridge
+
 .control
-save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src)
+save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src) both_counted ptat_counted
 
 * ------------------------------------------------------------------------------
 * Four full periods after the first 2 us, code 0 then code 31
@@ -57,7 +86,8 @@ save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src)
 * VREF does not depend on the code, so the code-31 run times only the PTAT
 * clock and stops earlier. A failed measure leaves its vector undefined, so
 * the figures below cannot be formed and the run is void.
-tran 1n 12u
+stop when v(both_counted) > 0.5
+tran 10n 12u
 meas tran p0_start when v(osc_ptat)=v(half) cross=1 td=2u
 meas tran p0_end   when v(osc_ptat)=v(half) cross=9 td=2u
 meas tran r0_start when v(osc_ref)=v(half)  cross=1 td=2u
@@ -73,7 +103,10 @@ alter VT3 dc = $&vhigh
 alter VT2 dc = $&vhigh
 alter VT1 dc = $&vhigh
 alter VT0 dc = $&vhigh
-tran 1n 8u
+delete all
+save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src) both_counted ptat_counted
+stop when v(ptat_counted) > 0.5
+tran 10n 8u
 meas tran p31_start when v(osc_ptat)=v(half) cross=1 td=2u
 meas tran p31_end   when v(osc_ptat)=v(half) cross=9 td=2u
 let tp31 = (p31_end - p31_start) / 4
@@ -81,7 +114,8 @@ let tp31 = (p31_end - p31_start) / 4
 * ------------------------------------------------------------------------------
 * VPTAT shift from switching, code 31
 * ------------------------------------------------------------------------------
-meas tran vptat_idle avg v(xana.vptat) from=10n to=19n
+* run is low at the operating point
+let vptat_idle = v(xana.vptat)[0]
 meas tran vptat_run  avg v(xana.vptat) from=p31_start to=p31_end
 let kick = (vptat_run - vptat_idle) / vptat_idle * 100
 

@@ -20,6 +20,12 @@ SLOW_PERIOD = 1.6e-6
 FATAL_WORDS = ("error", "timestep too small", "aborted", "simulation interrupted",
                "doanalyses:", "singular matrix")
 
+# The period deck ends its transient once both clocks have made the measured
+# periods. ngspice reports that stop as an interrupted run, with a doAnalyses
+# line that gives the state of the step in progress, so both lines are
+# accepted only just after the stop's own message.
+PLANNED_STOP = "condition met: stop  when v(measured) > 0.5"
+
 # typical corner without mismatch, for the constants and make convert
 TYPICAL_FOLDER = ROOT / "build" / "fit"
 TYPICAL_VDD    = 3.3
@@ -33,7 +39,7 @@ TYPICAL = """* typical corner, no mismatch
 .lib {models}/cornerCAP.lib cap_typ
 .lib {models}/cornerHBT.lib hbt_typ
 .lib {models}/cornerDIO.lib dio_tt
-.option num_threads=1 method=gear reltol=1e-4 trtol=1 rshunt=1e12
+.option num_threads=1 method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu
 """
 
 
@@ -56,7 +62,7 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def stop_time(temp):
-    """Discard plus one period more than measured; the charge current is PTAT."""
+    """Latest end: discard plus one period more than measured; the charge current is PTAT."""
     return DISCARD + (PERIODS + 1) * SLOW_PERIOD * 300.15 / (temp + 273.15)
 
 
@@ -102,12 +108,14 @@ xanalog vdda vddd 0 run trim4 trim3 trim2 trim1 trim0 osc_ptat osc_ref pantherm_
 cptat osc_ptat 0 5f
 cref osc_ref 0 5f
 
+{stop_block()}
 .control
 set wr_singlescale
 set wr_vecnames
 * The transient's own operating point is used, because a separate op ahead
 * of it left the transient's DC solution failing at some temperatures.
-save osc_ptat osc_ref xanalog.vptat xanalog.vref
+save osc_ptat osc_ref measured xanalog.vptat xanalog.vref
+stop when v(measured) > 0.5
 tran 10n {stop_time(temp):.3e}
 let op_vptat = v(xanalog.vptat)[0]
 let op_vref = v(xanalog.vref)[0]
@@ -123,6 +131,57 @@ quit
 # ------------------------------------------------------------------------------
 # Running ngspice
 # ------------------------------------------------------------------------------
+
+def stop_block():
+    """Bench lines that raise node measured once both clocks have made the periods."""
+    return f"""* end of the measured periods
+* Each clock's rising edges after the discard are counted to {PERIODS + 1}, and the
+* transient stops once both counts are reached.
+vwindow window 0 pwl(0 0 {DISCARD:.3e} 0 {DISCARD + 1e-9:.3e} {{vddd}})
+.model edge_bridge adc_bridge in_low={{vddd/2}} in_high={{vddd/2}}
+.model stop_bridge dac_bridge out_low=0 out_high=1 out_undef=0
+.model count_flop d_dff
+.model count_and d_and
+.model count_inv d_inverter
+aedges [osc_ptat osc_ref window] [d_ptat d_ref d_window] edge_bridge
+ahold d_window d_hold count_inv
+{_edge_counter("ptat")}
+{_edge_counter("ref")}
+aboth [d_ptat_full d_ref_full] d_measured count_and
+ameasured [d_measured] [measured] stop_bridge
+"""
+
+
+def _edge_counter(clock):
+    """Ripple counter of the clock's rising edges, held at zero before the window.
+
+    The count passes 5 and goes on, so a flop keeps the mark once it is reached.
+    """
+    assert PERIODS + 1 == 5, "the counter decodes a count of 5"
+    return "\n".join([
+        f"a{clock}0 d_{clock}_n0 d_{clock} null d_hold d_{clock}_b0 d_{clock}_n0 count_flop",
+        f"a{clock}1 d_{clock}_n1 d_{clock}_n0 null d_hold d_{clock}_b1 d_{clock}_n1 count_flop",
+        f"a{clock}2 d_{clock}_n2 d_{clock}_n1 null d_hold d_{clock}_b2 d_{clock}_n2 count_flop",
+        f"a{clock}5 [d_{clock}_b0 d_{clock}_b2] d_{clock}_five count_and",
+        f"a{clock}k d_window d_{clock}_five null d_hold d_{clock}_full d_{clock}_open count_flop",
+    ])
+
+
+def check_log(text, log=""):
+    """Raise on any failure line of an ngspice log, except a planned stop."""
+    lines = [line.strip() for line in text.lower().splitlines() if line.strip()]
+    stopped = None
+    for index, line in enumerate(lines):
+        if PLANNED_STOP in line:
+            stopped = index
+            continue
+        if stopped is not None and index == stopped + 1 and line.startswith("doanalyses:"):
+            continue
+        if stopped is not None and index <= stopped + 2 and line == "tran simulation interrupted":
+            continue
+        if any(word in line for word in FATAL_WORDS) and "warning" not in line:
+            raise SimulationError(f"ngspice: {line} (see {log})")
+
 
 def run_ngspice(deck_text, folder, name):
     folder = Path(folder)
@@ -141,9 +200,7 @@ def run_ngspice(deck_text, folder, name):
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in text.lower().splitlines():
-        if any(word in line for word in FATAL_WORDS) and "warning" not in line:
-            raise SimulationError(f"ngspice: {line.strip()} (see {log})")
+    check_log(text, log)
     return log
 
 

@@ -3,10 +3,12 @@
 # ==============================================================================
 
 import re
+import shutil
+import subprocess
 
 import pytest
 
-from pantherm.sim import SimulationError, log_figures, period_deck
+from pantherm.sim import SimulationError, check_log, log_figures, period_deck, stop_block
 
 
 def trim_levels(code):
@@ -45,3 +47,90 @@ def test_log_figures():
 def test_log_figures_bad(text):
     with pytest.raises(SimulationError):
         log_figures(text, ("op_vptat", "op_vref"))
+
+
+# ------------------------------------------------------------------------------
+# Planned end of the period run
+# ------------------------------------------------------------------------------
+
+STOPPED = """Circuit: pantherm period run, code 16
+1 : condition met: stop  when v(measured) > 0.5
+doAnalyses: pause requested
+
+tran simulation interrupted
+op_vptat = 0.73
+"""
+
+
+def test_deck_stops_on_both_counts():
+    deck = period_deck("h.spice", "n.spice", 27, 3.3, 1.2, 16, "run.dat")
+    assert "stop when v(measured) > 0.5" in deck
+    assert re.search(r"^aboth \[d_ptat_full d_ref_full\] d_measured", deck, re.M)
+    assert deck.index("stop when") < deck.index("tran 10n")
+    assert re.search(r"^save .*\bmeasured\b", deck, re.M)
+
+
+# A stop that lands in a rejected step names the step's state instead.
+STOPPED_IN_STEP = STOPPED.replace("pause requested", "Too many iterations without convergence")
+
+
+@pytest.mark.parametrize("text", [STOPPED, STOPPED_IN_STEP])
+def test_planned_stop_is_accepted(text):
+    check_log(text)
+
+
+@pytest.mark.parametrize("text", [
+    STOPPED.replace("1 : condition met: stop  when v(measured) > 0.5\n", ""),
+    STOPPED_IN_STEP.replace("1 : condition met: stop  when v(measured) > 0.5\n", ""),
+    STOPPED + "doAnalyses: TRAN:  Timestep too small; time = 1.3e-06\n",
+    "doAnalyses: Too many iterations without convergence\n" + STOPPED,
+    "Error: no such vector osc_ref\n",
+])
+def test_failures_in_the_log(text):
+    with pytest.raises(SimulationError):
+        check_log(text)
+
+
+# ------------------------------------------------------------------------------
+# Edge counters on known clocks
+# ------------------------------------------------------------------------------
+# Clocks of 100 ns and 170 ns with rising crossings at 10.5 ns + k 100 ns and
+# 30.5 ns + k 170 ns. The fifth rising edge after 2 us is at 2410.5 ns for the
+# first and 2750.5 ns for the second, so the run must stop just after 2750.5 ns
+# whichever of the two is the reference clock.
+
+FAST = "pulse(0 1.2 10n 1n 1n 49n 100n)"
+SLOW = "pulse(0 1.2 30n 1n 1n 84n 170n)"
+
+
+def stop_time_of(tmp_path, ptat, ref):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "counter.sp"
+    deck.write_text(f"""edge counter test
+.param vddd=1.2
+vptat osc_ptat 0 {ptat}
+vref osc_ref 0 {ref}
+{stop_block()}
+.control
+save osc_ptat osc_ref measured
+stop when v(measured) > 0.5
+tran 1n 5u
+let stop_at = time[length(time) - 1]
+echo "stop_at = $&stop_at"
+quit
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    return log_figures(result.stdout, ("stop_at",))["stop_at"]
+
+
+@pytest.mark.parametrize("ptat, ref", [(FAST, SLOW), (SLOW, FAST)])
+def test_counter_stops_after_the_slower_clock(tmp_path, ptat, ref):
+    assert 2750.5e-9 < stop_time_of(tmp_path, ptat, ref) < 2770e-9
+
+
+def test_counter_waits_for_a_stopped_clock(tmp_path):
+    assert stop_time_of(tmp_path, FAST, "0") > 4.99e-6
