@@ -81,11 +81,11 @@ save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src) both_
 * ------------------------------------------------------------------------------
 * Four full periods after the first 2 us, code 0 then code 31
 * ------------------------------------------------------------------------------
-* One code a run keeps the matrix to one macro. The code-0 run lasts until the
-* slowest VREF clock (2 us a period at ss and -40 C) has made four periods.
-* VREF does not depend on the code, so the code-31 run times only the PTAT
-* clock and stops earlier. A failed measure leaves its vector undefined, so
-* the figures below cannot be formed and the run is void.
+* One code a run keeps the matrix to one macro. The code-0 run stops once both
+* clocks are counted, at the latest at 12 us, which the slowest VREF clock (2 us
+* a period at ss and -40 C) needs. VREF does not depend on the code, so the
+* code-31 run times only the PTAT clock. A failed measure leaves its vector
+* undefined, so the figures below cannot be formed and the run is void.
 stop when v(both_counted) > 0.5
 tran 10n 12u
 meas tran p0_start when v(osc_ptat)=v(half) cross=1 td=2u

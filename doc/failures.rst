@@ -100,6 +100,19 @@ fix, block by block.
    'tc_ppm = number' was printed. Signoff adds the bench name itself, so every bench
    prints the bare figure name.
 
+4.8 Idle VPTAT not found in the osc bench
+   With the osc bench's step limit raised from 1 ns to 10 ns (see 4.3), the average of
+   VPTAT over 10 to 19 ns, before run rises, found no time point and voided the run. The
+   run-low VPTAT is now read from the operating point, which is the same state.
+
+4.9 Planned stop read as a failure
+   The period decks end the transient once both clocks have made five rising edges after
+   the discard, which cuts 15 to 25% of a run at 27 and 125 C. ngspice reports that stop
+   as 'tran simulation interrupted' after a doAnalyses line, which reads 'Too many
+   iterations without convergence' when the stop falls in a rejected step. Both lines are
+   accepted only just after the stop's own message, and any other such line still fails
+   the run.
+
 5 Open failures
 ===============
 
@@ -107,7 +120,9 @@ fix, block by block.
    The whole-circuit transient at ff_hot stops with 'timestep too small' at the run
    level-up latch of ramp_pair (node runlb) when run rises at 2.03 us, so no code is
    printed. The osc bench, which raises run through a resistor from a source, runs at
-   ff_hot. Not mended yet.
+   ff_hot, and a short deck at ff, 3.6 V and 125 C with run rising at 2 us passed both
+   with a 1 kohm drive and with sg13g2_buf_1. The node named is where the failure of 5.4
+   is reported, not its cause. Not mended yet.
 
 5.2 Parts outside the trim range
    Three of 24 mismatch samples read more than 8 C off untrimmed, outside the range of the
@@ -118,4 +133,28 @@ fix, block by block.
 5.3 CI time
    A whole-bench run takes 35 to 55 minutes of one core, because each comparator edge
    takes about 285 time points at about 9 ms a point. The full CI runs took 48 and 70 minutes
-   against the 30 minute aim. Not mended yet.
+   against the 30 minute aim. The KLU solver (10 to 15% less CPU, mu equal to 1e-7), the
+   end of each period run once its periods are counted (see 4.9) and a 10 ns step limit
+   in the osc bench cut the period runs. A whole-bench run at tt still takes 25 minutes,
+   and about 280 points an edge remain (see 5.4).
+
+5.4 Timestep too small is a NaN iterate
+   A period run with trtol of 3 or more, reltol of 1e-3 or trapezoidal integration stops
+   with 'timestep too small' at a comparator edge, naming an npn13G2 unit of the bandgap.
+   Runs with a probe on every node's Newton iterate show the cause. A time step of 5 to
+   9 ns that covers the start of an edge sends the comparator and phase-driver nodes to
+   tens of volts in the first iterations and to kilovolts after that, because the PSP103
+   MOS models have no voltage limiting. With impact ionization on, as the kit sets it,
+   PSP103 returns NaN at such voltages, and ngspice starts each smaller step from that
+   iterate, so every node reads NaN down to a step of 1.25e-20 s. The npn13G2 unit is only
+   the device that reports it. A single hv NMOS at a drain of 10 to 30 kV returns NaN with
+   impact ionization and a finite current without it.
+
+   Tried without a cure: estimated wire loads of 1 to 5 fF on every switching node that
+   had none, model changes to the npn13G2 units for diagnosis (rci, Csub, cbeo and cbco,
+   tf and tr, qco), chgtol, itl4 (ngspice 45 allows at least 100 iterations whatever its
+   value) and maxord. A 2 ns step cap lets trtol=3 finish at tt, ss at -40 C and ff at
+   125 C, but saves only 3 to 14% of the CPU time and moves mu by up to 1.4e-5, so it is
+   not used. The runs keep trtol=1. A cure needs voltage limiting in the kit's PSP103
+   build, an impact-ionization model that stays finite, or ngspice restarting a failed
+   step from the last accepted solution. Not mended.
