@@ -135,8 +135,10 @@ fix, block by block.
    takes about 285 time points at about 9 ms a point. The full CI runs took 48 and 70 minutes
    against the 30 minute aim. The KLU solver (10 to 15% less CPU, mu equal to 1e-7), the
    end of each period run once its periods are counted (see 4.9) and a 10 ns step limit
-   in the osc bench cut the period runs. A whole-bench run at tt still takes 25 minutes,
-   and about 280 points an edge remain (see 5.4).
+   in the osc bench cut the period runs. A clean-clone CI run of commit b530c65 then took
+   1411 s (144 minutes of CPU), within the 30 minute aim, with the whole-bench run at tt,
+   23.5 minutes, as the longest. About 280 points an edge remain (see 5.4), so this is
+   met but not mended at its cause.
 
 5.4 Timestep too small is a NaN iterate
    A period run with trtol of 3 or more, reltol of 1e-3 or trapezoidal integration stops

@@ -26,9 +26,11 @@ during 8192 PTAT periods, so the code is 8192·Tp/Tr, and the reading is T = A·
 
 ## 1 Results
 
-Every figure below comes from `signoff run signoff/pantherm.toml` in CI, with the blocks
-as schematic transistor netlists (no block is drawn yet, so no figure is extracted and none
-comes from the model). The limit is the specification's, and the worst corner is given.
+Every figure below comes from one run of `.ci/run` (and so of `signoff run
+signoff/pantherm.toml`) on a clean clone of commit b530c65 with an empty HOME, which ended
+SIGNOFF OPEN in 1411 s on 8 cores. The blocks are schematic transistor netlists (no block
+is drawn yet, so no figure is extracted and none comes from the model). The limit is the
+specification's, and the worst corner is given.
 
 | Row | Bench | Figure, worst over corners | Limit | Status |
 |---|---|---|---|---|
@@ -45,7 +47,7 @@ comes from the model). The limit is the specification's, and the worst corner is
 | flow_clock, flow_setup, flow_hold, flow_route | none | flow not built | | pending |
 | trim_step_min, trim_step_max (project) | trim_steps | 0.1664 to 0.1670% a code | 0.15 to 0.185% | met |
 | mu_max (project) | osc | 0.9752 at ff_hot, 125 C, code 31 | ≤ 0.97 | unmet, pending |
-| untrimmed_spread (stretch) | trim | -6.36 to +8.27 C over the 8 samples at tt | ±5 C at 3 sigma | stretch, unmet |
+| untrimmed_spread (stretch) | trim | -6.36 to +8.27 C over the 8 samples at tt, 3 sigma band -12.7 to +13.5 C | ±5 C at 3 sigma | stretch, unmet |
 | resolution (stretch) | none | model not built | ≤ 0.1 C | stretch, not run |
 
 At the typical corner and 27 C, VREF is 1.0418 V, VPTAT at code 16 is 0.7293 V and the
@@ -54,10 +56,17 @@ period ratio is 0.7030 (Tp 893.5 ns, Tr 1270.9 ns), from the drift bench and
 T = 407.35·mu - 259.99 C, with a worst error of 0.70 C over -40 to 125 C. The list of
 rows and parts not yet met or built is `signoff/pending`.
 
-The reading row at ss_cold and 27 C had no figure in the last full CI run, because the DC
-solution of its reading run failed. The period decks now give the bias nodes a starting
-guess, and the figure of -0.54 C comes from `signoff sim signoff/pantherm.toml reading
---corner ss_cold --at temp=27` alone. No full CI run has yet included that change.
+The CPU time of each bench in that run, summed over its runs, is shown in the next
+table. Every run is one ngspice thread, and the whole-circuit runs, which are the longest,
+start first.
+
+| Bench | Runs | CPU time | Longest run |
+|---|---|---|---|
+| whole | 3 (ff_hot stops at 2.03 us) | 45.9 min | 23.5 min (tt) |
+| trim | 24 | 60.2 min | 2.8 min |
+| reading | 9 | 22.9 min | 2.8 min |
+| osc | 6 | 13.5 min | 2.5 min |
+| drift, startup, trim_steps | 9 | 1.6 min | 0.3 min |
 
 ## 2 Use
 
