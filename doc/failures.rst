@@ -107,8 +107,9 @@ fix, block by block.
 
 4.9 Planned stop read as a failure
    The period decks end the transient once both clocks have made five rising edges after
-   the discard, which cuts 15 to 25% of a run at 27 and 125 C. ngspice reports that stop
-   as 'tran simulation interrupted' after a doAnalyses line, which reads 'Too many
+   the discard, which cut single period runs on the schematic, outside CI, by 16% at tt
+   and 27 C and by 25% at ff and 125 C, with mu unchanged to 2e-7. ngspice reports that
+   stop as 'tran simulation interrupted' after a doAnalyses line, which reads 'Too many
    iterations without convergence' when the stop falls in a rejected step. Both lines are
    accepted only just after the stop's own message, and any other such line still fails
    the run.
@@ -133,7 +134,8 @@ fix, block by block.
 5.3 CI time
    A whole-bench run takes 35 to 55 minutes of one core, because each comparator edge
    takes about 285 time points at about 9 ms a point. The full CI runs took 48 and 70 minutes
-   against the 30 minute aim. The KLU solver (10 to 15% less CPU, mu equal to 1e-7), the
+   against the 30 minute aim. The KLU solver (10 to 15% less CPU and mu equal to 1e-7 in
+   single period runs at tt and 27 C, ss and -40 C and ff and 125 C, outside CI), the
    end of each period run once its periods are counted (see 4.9) and a 10 ns step limit
    in the osc bench cut the period runs. A clean-clone CI run of commit b530c65 then took
    1411 s (144 minutes of CPU), within the 30 minute aim, with the whole-bench run at tt,
@@ -143,7 +145,7 @@ fix, block by block.
 5.4 Timestep too small is a NaN iterate
    A period run with trtol of 3 or more, reltol of 1e-3 or trapezoidal integration stops
    with 'timestep too small' at a comparator edge, naming an npn13G2 unit of the bandgap.
-   Runs with a probe on every node's Newton iterate show the cause. A time step of 5 to
+   Scratch runs outside CI, with a probe on every node's Newton iterate, show the cause. A time step of 5 to
    9 ns that covers the start of an edge sends the comparator and phase-driver nodes to
    tens of volts in the first iterations and to kilovolts after that, because the PSP103
    MOS models have no voltage limiting. With impact ionization on, as the kit sets it,

@@ -128,10 +128,6 @@ quit
 """
 
 
-# ------------------------------------------------------------------------------
-# Running ngspice
-# ------------------------------------------------------------------------------
-
 def stop_block():
     """Bench lines that raise node measured once both clocks have made the periods."""
     return f"""* end of the measured periods
@@ -166,6 +162,10 @@ def _edge_counter(clock):
         f"a{clock}k d_window d_{clock}_five null d_hold d_{clock}_full d_{clock}_open count_flop",
     ])
 
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
 
 def check_log(text, log=""):
     """Raise on any failure line of an ngspice log, except a planned stop."""

@@ -124,7 +124,9 @@ quit
 """)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)
-    return log_figures(result.stdout, ("stop_at",))["stop_at"]
+    log = result.stdout + result.stderr
+    check_log(log)
+    return log_figures(log, ("stop_at",))["stop_at"]
 
 
 @pytest.mark.parametrize("ptat, ref", [(FAST, SLOW), (SLOW, FAST)])
