@@ -63,13 +63,15 @@ layout-png: build/gds/ramp_pair.gds
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The constants check runs beside the first sign-off, whose longest runs are
-# the three whole-circuit ones, and its result is printed once both end.
+# The constants check runs beside the first sign-off at the lowest priority,
+# so it takes only the cores that the sign-off leaves idle and never slows the
+# three whole-circuit runs, which are the longest. Its result is printed once
+# both end.
 test: rtl layout extract
 	$(PYTHON) -m pytest -q
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-	@$(PYTHON) tools/fit_constants.py --check --jobs 3 > build/constants-check.log 2>&1 & check=$$!; \
+	@nice -n 19 $(PYTHON) tools/fit_constants.py --check --jobs 3 > build/constants-check.log 2>&1 & check=$$!; \
 	 status=0; $(SIGNOFF) run signoff/pantherm.toml || status=$$?; \
 	 echo "---- constants check ----"; \
 	 wait $$check || status=1; cat build/constants-check.log; \
