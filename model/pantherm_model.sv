@@ -1,0 +1,128 @@
+// =============================================================================
+// pantherm_model.sv    real-number model of the pantherm analog macro
+// =============================================================================
+
+`timescale 1ns / 1fs
+
+module pantherm_model (
+    input  logic run,
+    output logic osc_ptat,
+    output logic osc_ref
+);
+
+    // -------------------------------------------------------------------------
+    // Block figures
+    // -------------------------------------------------------------------------
+
+    // Each figure X is given at ref_temp_c and follows
+    // X(T) = X * (1 + tc1 * (T - ref_temp_c) + tc2 * (T - ref_temp_c)**2).
+    // The defaults are the typical part at 27 C (bandgap and trim schematic,
+    // ramp_pair extracted), so a logic bench runs without arguments.
+    real temp_c      = 27.0;
+    real ref_temp_c  = 27.0;
+    int  trim_code   = 16;
+
+    real vptat       = 0.730075;    // V, trim code 16
+    real vptat_tc1   = 0.0;
+    real vptat_tc2   = 0.0;
+    real trim_step   = 0.0016584;   // VPTAT ratio a code, less one
+
+    real vref        = 1.05193;     // V
+    real vref_tc1    = 0.0;
+    real vref_tc2    = 0.0;
+
+    // half-period law t = a * V + b of each converter
+    real a_ptat      = 0.6626e-6;   // s/V
+    real a_ptat_tc1  = 0.0;
+    real a_ptat_tc2  = 0.0;
+    real b_ptat      = 0.0;         // s
+    real b_ptat_tc1  = 0.0;
+    real b_ptat_tc2  = 0.0;
+    real a_ref       = 0.6536e-6;
+    real a_ref_tc1   = 0.0;
+    real a_ref_tc2   = 0.0;
+    real b_ref       = 0.0;
+    real b_ref_tc1   = 0.0;
+    real b_ref_tc2   = 0.0;
+
+    // results, in seconds and volts
+    real vptat_at;
+    real vref_at;
+    real half_ptat;
+    real half_ref;
+
+    function automatic real at_temp(input real value, input real tc1, input real tc2);
+        real offset;
+        offset  = temp_c - ref_temp_c;
+        at_temp = value * (1.0 + tc1 * offset + tc2 * offset * offset);
+    endfunction
+
+    task automatic read_figure(input string name, inout real value);
+        real given;
+        if ($value$plusargs({name, "=%f"}, given)) value = given;
+    endtask
+
+    initial begin
+        read_figure("temp_c",     temp_c);
+        read_figure("ref_temp_c", ref_temp_c);
+        void'($value$plusargs("trim_code=%d", trim_code));
+        read_figure("vptat",      vptat);
+        read_figure("vptat_tc1",  vptat_tc1);
+        read_figure("vptat_tc2",  vptat_tc2);
+        read_figure("trim_step",  trim_step);
+        read_figure("vref",       vref);
+        read_figure("vref_tc1",   vref_tc1);
+        read_figure("vref_tc2",   vref_tc2);
+        read_figure("a_ptat",     a_ptat);
+        read_figure("a_ptat_tc1", a_ptat_tc1);
+        read_figure("a_ptat_tc2", a_ptat_tc2);
+        read_figure("b_ptat",     b_ptat);
+        read_figure("b_ptat_tc1", b_ptat_tc1);
+        read_figure("b_ptat_tc2", b_ptat_tc2);
+        read_figure("a_ref",      a_ref);
+        read_figure("a_ref_tc1",  a_ref_tc1);
+        read_figure("a_ref_tc2",  a_ref_tc2);
+        read_figure("b_ref",      b_ref);
+        read_figure("b_ref_tc1",  b_ref_tc1);
+        read_figure("b_ref_tc2",  b_ref_tc2);
+
+        if (trim_code < 0 || trim_code > 31) $fatal(1, "trim code %0d is not one of 0 to 31", trim_code);
+
+        // inputs of the converters
+        vptat_at  = at_temp(vptat, vptat_tc1, vptat_tc2) * (1.0 + trim_step) ** (trim_code - 16);
+        vref_at   = at_temp(vref, vref_tc1, vref_tc2);
+
+        // half periods
+        half_ptat = at_temp(a_ptat, a_ptat_tc1, a_ptat_tc2) * vptat_at
+                  + at_temp(b_ptat, b_ptat_tc1, b_ptat_tc2);
+        half_ref  = at_temp(a_ref, a_ref_tc1, a_ref_tc2) * vref_at
+                  + at_temp(b_ref, b_ref_tc1, b_ref_tc2);
+
+        if (half_ptat <= 0.0 || half_ref <= 0.0) $fatal(1, "half periods %g s and %g s", half_ptat, half_ref);
+    end
+
+    // -------------------------------------------------------------------------
+    // Oscillators
+    // -------------------------------------------------------------------------
+
+    // Both ramps start from ground when run rises, and both clocks stop low
+    // as soon as run falls.
+    initial osc_ptat = 1'b0;
+    initial osc_ref  = 1'b0;
+
+    always @(posedge run) begin : ptat_ramp
+        forever #(half_ptat * 1e9) osc_ptat = ~osc_ptat;
+    end
+
+    always @(posedge run) begin : ref_ramp
+        forever #(half_ref * 1e9) osc_ref = ~osc_ref;
+    end
+
+    always @(negedge run) begin
+        disable ptat_ramp;
+        disable ref_ramp;
+        osc_ptat = 1'b0;
+        osc_ref  = 1'b0;
+    end
+
+endmodule
