@@ -16,7 +16,7 @@ KLAYOUT  ?= klayout
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl rtl-test layout extract layout-png test constants-check pytest signoff convert constants crossings spread lock clean
+.PHONY: all rtl rtl-test logic-bench reset-test flow layout extract layout-png test constants-check pytest signoff convert constants crossings spread lock clean
 
 all: rtl layout
 
@@ -38,6 +38,43 @@ rtl-test: $(BUILD)/pantherm_ctrl_tb.vvp
 
 $(BUILD):
 	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Logic benches and flow (signoff command benches)
+# ------------------------------------------------------------------------------
+
+BENCH_DIR   := $(or $(SIGNOFF_DIR),$(BUILD))
+MODEL       := model/pantherm_model.sv
+LOGIC_BENCH := tb/pantherm_logic_tb.sv
+RESET_BENCH := tb/pantherm_reset_tb.sv
+
+# plusargs that put the PTAT half period above the VREF one, so mu > 1
+SATURATING  := +vptat=1.2 +vref=0.9 +trim_code=16 +expect_saturation
+
+# $(call simulate,LOG,FIGURE,ARGS) runs vvp, prints its log and fails when vvp
+# fails or when the log has no FIGURE line, so a run that died early is never
+# read as a pass.
+define simulate
+	@$(VVP) -n $(3) > $(1) 2>&1; status=$$?; cat $(1); \
+	 if [ $$status -ne 0 ]; then echo "vvp failed with status $$status" >&2; exit $$status; fi; \
+	 grep -Eq '^$(2) = [0-9]+$$' $(1) || { echo "no $(2) line in $(1)" >&2; exit 1; }
+endef
+
+logic-bench: $(CTRL_SOURCES) $(MODEL) $(LOGIC_BENCH)
+	@mkdir -p $(BENCH_DIR)
+	@$(IVERILOG) -g2012 -Wall -s pantherm_logic_tb -o $(BENCH_DIR)/pantherm_logic_tb.vvp \
+	   $(CTRL_SOURCES) $(MODEL) $(LOGIC_BENCH)
+	$(call simulate,$(BENCH_DIR)/logic_typical.log,failures,$(BENCH_DIR)/pantherm_logic_tb.vvp)
+	$(call simulate,$(BENCH_DIR)/logic_saturating.log,failures,$(BENCH_DIR)/pantherm_logic_tb.vvp $(SATURATING))
+
+reset-test: $(CTRL_SOURCES) $(RESET_BENCH)
+	@mkdir -p $(BENCH_DIR)
+	@$(IVERILOG) -g2012 -Wall -s pantherm_reset_tb -o $(BENCH_DIR)/pantherm_reset_tb.vvp \
+	   $(CTRL_SOURCES) $(RESET_BENCH)
+	$(call simulate,$(BENCH_DIR)/reset.log,unknown_outputs,$(BENCH_DIR)/pantherm_reset_tb.vvp)
+
+flow:
+	flow/run_flow.sh
 
 # ------------------------------------------------------------------------------
 # Layout
