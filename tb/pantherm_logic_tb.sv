@@ -197,7 +197,6 @@ module pantherm_logic_tb;
 
     initial begin
         bit finished;
-        int edges;
 
         expect_saturation = $test$plusargs("expect_saturation");
         #1;
