@@ -16,7 +16,8 @@ KLAYOUT  ?= klayout
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl rtl-test layout extract layout-png test constants-check pytest signoff convert constants crossings spread lock clean
+.PHONY: all rtl rtl-test layout extract layout-png test constants-check pytest signoff convert constants crossings spread lock \
+        periods noise vref plots clean
 
 all: rtl layout
 
@@ -139,6 +140,28 @@ spread: rtl layout
 lock: rtl layout
 	$(call record,lock,Oscillator lock near mu of 2/3,\
 	  $(SIGNOFF) sim -j 1 $(RECORDS) lock --corner tt)
+
+# ------------------------------------------------------------------------------
+# Datasheet records and plots outside CI
+# ------------------------------------------------------------------------------
+
+# typical periods at -40, 27 and 125 C and the conversion time, ramp_pair extracted
+periods: extract
+	$(PYTHON) tools/record_periods.py --jobs 2
+
+# reading noise estimate from .noise runs; reads the period record
+noise:
+	$(PYTHON) tools/record_noise.py
+
+# VREF from -40 to 125 C at tt, ss_cold and ff_hot, bandgap and trim schematic
+vref:
+	$(PYTHON) tools/record_vref.py
+
+# The transfer plots fail plainly while doc/records/transfer.csv is missing,
+# so the VREF plot is made first.
+plots:
+	$(PYTHON) tools/plot_vref.py
+	$(PYTHON) tools/plot_transfer.py
 
 clean:
 	rm -rf build
