@@ -20,7 +20,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pantherm.conversion import conversion_time, half_period_law          # noqa: E402
 from pantherm.sim import (ROOT, TYPICAL_FOLDER, TYPICAL_VDD, TYPICAL_VDDD,  # noqa: E402
                           measure_mu, typical_inputs)
-from pantherm.trim import CENTRE_CODE                                     # noqa: E402
+from pantherm.constants import DESIGN                                    # noqa: E402
+from pantherm.trim import CENTRE_CODE, FULL_SCALE, reading_c              # noqa: E402
 
 TEMPS   = (-40, 27, 125)
 RECORDS = ROOT / "doc" / "records"
@@ -60,6 +61,8 @@ def main():
             "tp_ns":          result["period_ptat"] * 1e9,
             "tr_ns":          result["period_ref"] * 1e9,
             "mu":             result["mu"],
+            "code":           FULL_SCALE * result["mu"],
+            "reading_c":      reading_c(result["mu"], DESIGN),
             "vptat_v":        result["vptat"],
             "vref_v":         result["vref"],
             "ramp_ns_per_v":  per_volt * 1e9,
@@ -73,11 +76,12 @@ def main():
     RECORDS.mkdir(parents=True, exist_ok=True)
     with open(RECORDS / "periods.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["temp_c", "tp_ns", "tr_ns", "mu", "vptat_v", "vref_v",
-                         "ramp_ns_per_v", "delay_ns", "conversion_ms", "test_mode_us"])
+        writer.writerow(["temp_c", "tp_ns", "tr_ns", "mu", "code", "reading_c", "vptat_v",
+                         "vref_v", "ramp_ns_per_v", "delay_ns", "conversion_ms", "test_mode_us"])
         for row in rows:
             writer.writerow([row["temp_c"], f"{row['tp_ns']:.2f}", f"{row['tr_ns']:.2f}",
-                             f"{row['mu']:.6f}", f"{row['vptat_v']:.5f}", f"{row['vref_v']:.5f}",
+                             f"{row['mu']:.6f}", f"{row['code']:.1f}", f"{row['reading_c']:.2f}",
+                             f"{row['vptat_v']:.5f}", f"{row['vref_v']:.5f}",
                              f"{row['ramp_ns_per_v']:.2f}", f"{row['delay_ns']:.2f}",
                              f"{row['conversion_ms']:.3f}", f"{row['test_mode_us']:.1f}"])
 
@@ -90,17 +94,18 @@ def main():
         "1.2 V, no mismatch), trim code 16, bandgap and trim as schematics and ramp_pair",
         "extracted (capacitance only). Four periods of each clock are measured after 2 us.",
         "The half-period law t = a·V + b is solved from both converters at each",
-        "temperature. The conversion time is the longest from the start sample to done,",
-        "with a 20 MHz clk.",
+        "temperature. The code is 8192·mu before rounding, and the reading is",
+        f"T = {DESIGN.slope_c:.4f}·mu {DESIGN.offset_c:+.4f} C. The conversion time is the",
+        "longest from the start sample to done, with a 20 MHz clk.",
         "",
-        "| Temperature (C) | Tp (ns) | Tr (ns) | mu | VPTAT (V) | VREF (V) | a (ns/V) | b (ns) "
-        "| Conversion (ms) | Test mode (us) | CPU (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Temperature (C) | Tp (ns) | Tr (ns) | mu | Code | Reading (C) | VPTAT (V) | VREF (V) "
+        "| a (ns/V) | b (ns) | Conversion (ms) | Test mode (us) | CPU (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         lines.append(
             f"| {row['temp_c']} | {row['tp_ns']:.2f} | {row['tr_ns']:.2f} | {row['mu']:.6f} "
-            f"| {row['vptat_v']:.5f} | {row['vref_v']:.5f} | {row['ramp_ns_per_v']:.2f} "
+            f"| {row['code']:.1f} | {row['reading_c']:.2f} | {row['vptat_v']:.5f} | {row['vref_v']:.5f} | {row['ramp_ns_per_v']:.2f} "
             f"| {row['delay_ns']:.2f} | {row['conversion_ms']:.3f} | {row['test_mode_us']:.1f} "
             f"| {row['cpu_s']:.0f} |")
     lines += ["", f"Wall time {wall:.0f} s with {args.jobs} ngspice runs at a time, one thread each.", ""]
