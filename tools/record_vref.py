@@ -99,13 +99,25 @@ def main():
                      f"| {min(values):.5f} | {max(values):.5f} |")
     lines += [
         "",
+        "The VDDA current of bandgap and trim alone is given in the next table. The",
+        "converters, comparators and logic are not in this sweep.",
+        "",
+        "| Corner | At -40 C (uA) | At 27 C (uA) | At 125 C (uA) |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        by_temp = {round(row["temp_c"]): row["idda_ua"] for row in curves[corner]}
+        lines.append(f"| {corner} | {by_temp[-40]:.1f} | {by_temp[27]:.1f} | {by_temp[125]:.1f} |")
+    lines += [
+        "",
         "## Printed figures",
         "",
         "```",
         printed.strip(),
         "```",
         "",
-        f"CPU time {cpu:.1f} s ({wall:.0f} s wall, two runs at a time).",
+        f"CPU time of the signoff sim run, ngspice included: {cpu:.1f} s ({wall:.0f} s wall, "
+        "two ngspice runs at a time).",
         "",
     ]
     OUTPUT.write_text("\n".join(lines))

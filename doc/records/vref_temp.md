@@ -16,6 +16,15 @@ current of bandgap and trim alone).
 | ss_cold | 1.05411 | 1.05683 | 1.05760 | 1.05411 | 1.05760 |
 | ff_hot | 1.04826 | 1.04906 | 1.04707 | 1.04707 | 1.04907 |
 
+The VDDA current of bandgap and trim alone is given in the next table. The
+converters, comparators and logic are not in this sweep.
+
+| Corner | At -40 C (uA) | At 27 C (uA) | At 125 C (uA) |
+|---|---|---|---|
+| tt | 33.0 | 42.3 | 55.6 |
+| ss_cold | 29.9 | 38.4 | 50.5 |
+| ff_hot | 36.8 | 47.1 | 61.9 |
+
 ## Printed figures
 
 ```
@@ -25,4 +34,4 @@ vref_temp ff_hot: points=166, tc_ppm=11.61, vref_min_v=1.0471, vref_max_v=1.0491
 Not a sign-off. Schematic of bandgap, trim; runs in build/records/vref_temp/spec
 ```
 
-CPU time 53.0 s (33 s wall, two runs at a time).
+CPU time of the signoff sim run, ngspice included: 56.3 s (38 s wall, two ngspice runs at a time).
