@@ -1,0 +1,284 @@
+# pantherm temperature sensor macro
+
+## 1 Description
+
+pantherm is an on-die temperature sensor macro for image-sensor chips on IHP SG13G2,
+placed beside the pixel array to feed dark-current and black-level correction. It runs
+from a 3.0 to 3.6 V analog supply on sg13_hv devices and a 1.08 to 1.32 V logic supply,
+and reads -40 to 125 C within ±3.0 C after one trim at 27 C.
+
+A self-biased npn13G2 bandgap core makes a PTAT current. Copies of it feed the VREF
+string, which sits on a diode, and the 32-tap VPTAT string, whose tap is chosen by the
+five static pins trim[4:0]. Two ping-pong ramp converters on cap_cmim turn VPTAT and VREF
+into periods Tp and Tr. In each converter the comparator output is the phase itself, so
+the comparator inputs are swapped at every crossing and the comparator offset cancels
+over each period. Both converters share the charge current and the capacitor size, so
+the period ratio is mu = Tp/Tr, close to VPTAT/VREF. The conversion logic counts VREF
+periods while 8192 PTAT periods pass, so the code is 8192·mu, and the reading is
+
+    T = 430.14·code/8192 - 276.00 C
+
+with both constants fixed at design for every part. The comparator delay does not cancel
+in mu. It is part of the constants, which were fitted on the typical part with the
+converters extracted.
+
+## 2 Pins
+
+The macro has the pins below. Every digital pin is in the VDDD domain, and the level
+shifters are inside the macro.
+
+| Pin                   | Direction | Function                                                   |
+|-----------------------|-----------|------------------------------------------------------------|
+| VDDA                  | supply    | analog supply, 3.0 to 3.6 V                                |
+| VDDD                  | supply    | logic and level-shifter supply, 1.08 to 1.32 V             |
+| VSS                   | ground    | one ground for both supplies                               |
+| clk                   | input     | host clock, up to 20 MHz                                   |
+| rst_n                 | input     | asynchronous reset, active low                             |
+| start                 | input     | starts one conversion, sampled on clk in idle              |
+| test_mode             | input     | static, end count 64 and both oscillators to pins          |
+| trim[4:0]             | input     | static PTAT-gain trim, 16 before trim                      |
+| code[12:0]            | output    | 8192·mu, saturating at 8191, valid while done is high      |
+| done                  | output    | result valid                                               |
+| busy                  | output    | conversion in progress                                     |
+| osc_ptat_o, osc_ref_o | output    | oscillator clocks in test mode, low otherwise              |
+
+A start pulse in idle raises the internal run signal, both oscillators start from rest,
+and done rises with the new code once the count has passed back into the clk domain. A
+start outside idle is ignored, and rst_n returns every domain to idle at any time.
+
+## 3 Operating conditions
+
+The macro is specified over the conditions below. The three sign-off corners combine
+them as tt (3.3 V, 1.2 V, 27 C), ss_cold (ss, 3.0 V, 1.08 V, -40 C, passives and bipolars
+at wcs) and ff_hot (ff, 3.6 V, 1.32 V, 125 C, passives and bipolars at bcs).
+
+| Quantity            | Least | Typical | Greatest | Unit |
+|---------------------|-------|---------|----------|------|
+| VDDA                | 3.0   | 3.3     | 3.6      | V    |
+| VDDD                | 1.08  | 1.2     | 1.32     | V    |
+| Junction temperature| -40   | 27      | 125      | C    |
+| clk frequency       |       |         | 20       | MHz  |
+| Trim soak           |       | 27      |          | C    |
+
+trim[4:0] and test_mode must be held still during a conversion.
+
+## 4 Characteristics
+
+Every row of the locked specification and every row of the project's own is listed in
+the next table with its worst figure over the corners. Unless a row says otherwise, the
+run is the clean-clone CI run of commit db4cb12 (written CI db4cb12), which ran the
+sign-off of the macro and of the drawn ramp_pair. "Schematic, ramp_pair extracted" means
+that bandgap and trim are simulated as schematic transistor netlists and ramp_pair as its
+extracted layout (capacitance only). The rows of the model, the logic bench and the flow
+are being built now, so they are given as not yet measured. They will be filled in after
+the next CI run.
+
+| Row | Limit | Figure, worst | Corner | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| whole_typical | ±1 count | -0.037 count | tt | schematic, ramp_pair extracted | CI db4cb12 | met |
+| whole | ±1 count | -0.037 count (+0.023 at ss_cold, -0.024 at ff_hot) | tt | schematic, ramp_pair extracted | CI db4cb12 | met |
+| supply_current | ≤ 160 uA | 110.7 uA | tt, 27 C | schematic, ramp_pair extracted | CI db4cb12 | met |
+| osc_frequency | ≤ 10 MHz | 1.311 MHz | ff_hot, -40 C | schematic, ramp_pair extracted | CI db4cb12 | met |
+| reading_error | ±3.0 C | +0.53 C (nine points from -0.39 to +0.53 C) | ss_cold, -40 C | schematic, ramp_pair extracted | CI db4cb12 | met |
+| trim_coverage | ±0.3 C | -0.25 C (24 samples from -0.25 to +0.23 C) | ff_hot, sample 5 | schematic, ramp_pair extracted | CI db4cb12 | met |
+| vref_drift | ≤ 60 ppm/C | 20.0 ppm/C (9.0 at tt, 11.6 at ff_hot) | ss_cold | schematic | CI db4cb12 | met |
+| startup | ≤ 20 us | 16.2 us (13.1 at tt, 10.3 at ss_cold) | ff_hot | schematic, ramp_pair extracted | CI db4cb12 | met |
+| model_agreement | ±0.3 C | not yet measured | | model against transistors | | pending |
+| logic_bench | 0 failures | not yet measured | | model and RTL | | pending |
+| logic_reset | 0 unknown outputs | not yet measured | | RTL in Icarus | | pending |
+| flow_clock | ≤ 50 ns | not yet measured | | OpenROAD flow | | pending |
+| flow_setup | ≥ 0 ns | not yet measured | | OpenROAD flow | | pending |
+| flow_hold | ≥ 0 ns | not yet measured | | OpenROAD flow | | pending |
+| flow_route | 0 violations | not yet measured | | OpenROAD flow | | pending |
+| resolution (stretch) | ≤ 0.1 C a count | not yet measured | 125 C | model | | not run |
+| untrimmed_spread (stretch) | ±5 C at 3 sigma | -5.65 to +5.54 C | tt | schematic, ramp_pair extracted | CI db4cb12 | unmet |
+| trim_step_min (project) | ≥ 0.15 % | 0.1664 % | | schematic | CI db4cb12 | met |
+| trim_step_max (project) | ≤ 0.185 % | 0.1670 % | | schematic | CI db4cb12 | met |
+| mu_max (project) | ≤ 0.97 | 0.9600 | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI db4cb12 | met |
+| core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) | | schematic | CI db4cb12 | met |
+| core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI db4cb12 | met |
+| comparator_hysteresis (project) | ≤ 1 mV | 0.132 mV, worst of 50 samples a corner | | schematic | CI db4cb12 | met |
+| gain_error (ramp_pair) | 0 to 3.5 % | 2.32 % (1.34 % at tt, 0.08 % at ff_hot) | ss_cold | extracted layout | CI db4cb12 | met |
+
+The design resolution is A/8192 = 0.0525 C a count, from the fitted constants. It is not
+the resolution row, which the model must measure.
+
+Mismatch left after the trim is not judged by a row. In the record "Reading spread after
+one trim" (`make spread`, tt, 16 fixed-seed samples, schematic with ramp_pair extracted)
+the 3 sigma band of the reading error after one trim at 27 C is -0.70 to +1.58 C at -40 C
+and -1.25 to +1.99 C at 125 C. That record was made before the start-up injector was
+widened, which moved the constants only in their seventh digit.
+
+## 5 Transfer function
+
+The typical part at trim code 16 gives the periods, codes and readings of the next
+table. They come from one period run at each temperature (typical corner, schematic,
+ramp_pair extracted, record "Oscillator periods and conversion time", `make periods`).
+The code is 8192·mu before rounding. The reading follows the minimax line, so the
+typical part itself reads a few tenths of a degree off.
+
+| Temperature (C) | Tp (ns) | Tr (ns) | mu       | Code   | Reading (C) |
+|-----------------|---------|---------|----------|--------|-------------|
+| -40             | 955.34  | 1738.16 | 0.549628 | 4502.5 | -39.59      |
+| 27              | 967.46  | 1375.04 | 0.703581 | 5763.7 | 26.64       |
+| 125             | 990.75  | 1061.65 | 0.933220 | 7644.9 | 125.41      |
+
+The transfer curve (code and reading against temperature) and the error after trim
+against temperature are plotted by `make plots` from the model's transfer record, with
+one curve at each corner. That record and its make target are being built with the
+model, so both plots are not yet made. Until then, the reading error after trim stands
+as measured on the transistors by the reading_error row (section 4): from -0.39 to
++0.53 C at -40, 27 and 125 C at the three corners.
+
+## 6 Reference voltage
+
+VREF against temperature at the three corners is shown below. It comes from a DC
+temperature sweep of bandgap and trim (schematic) at trim code 16, with the 5 pF
+decoupling of ramp_pair on VREF and VPTAT (record "VREF against temperature",
+`make vref`).
+
+![VREF against temperature at tt, ss_cold and ff_hot](plots/vref.png)
+
+The same sweep gives the values below. The box drift is the vref_drift row's method
+applied to the 1 C sweep.
+
+| Corner  | At -40 C (V) | At 27 C (V) | At 125 C (V) | Box drift (ppm/C) |
+|---------|--------------|-------------|--------------|-------------------|
+| tt      | 1.05040      | 1.05191     | 1.05093      | 8.98              |
+| ss_cold | 1.05411      | 1.05683     | 1.05760      | 19.98             |
+| ff_hot  | 1.04826      | 1.04906     | 1.04707      | 11.61             |
+
+VREF enters the reading only as a ratio. Its drift is a limit of the specification
+because it bounds the curvature that the linear reading law must absorb.
+
+## 7 Supply current
+
+The mean current from both supplies during conversion is 110.7 uA at tt and 27 C, against
+the specification's 160 uA (supply_current row, whole bench, test-mode conversions,
+schematic with ramp_pair extracted, CI db4cb12). It was not measured at the other corners
+or temperatures.
+
+Bandgap and trim alone draw the VDDA currents below, from the VREF sweep of section 6
+(schematic, `make vref`). The converters, comparators and logic are not in that sweep.
+
+| Corner  | At -40 C (uA) | At 27 C (uA) | At 125 C (uA) |
+|---------|---------------|--------------|---------------|
+| tt      | 33.0          | 42.3         | 55.6          |
+| ss_cold | 29.9          | 38.4         | 50.5          |
+| ff_hot  | 36.8          | 47.1         | 61.9          |
+
+## 8 Conversion time
+
+A conversion lasts from the start sample to done. The PTAT domain waits up to one period
+for the first edge, five more through its reset synchroniser and the four settling
+periods, and then 8192 periods of gate. The VREF domain needs three edges to see the
+gate close and raise its flag, and the flag and the handshake take seven clk periods.
+Each crossing can wait one more period of its receiving clock, so the longest time is
+
+    8198·Tp + 4·Tr + 9 clk periods
+
+which is 70·Tp + 4·Tr + 9 clk periods in test mode. With a 20 MHz clk and the typical
+periods of section 5 (`make periods`) the times are as follows.
+
+| Temperature (C) | Tp (ns) | Tr (ns) | Conversion (ms) | Test mode (us) |
+|-----------------|---------|---------|-----------------|----------------|
+| -40             | 955.34  | 1738.16 | 7.839           | 74.3           |
+| 27              | 967.46  | 1375.04 | 7.937           | 73.7           |
+| 125             | 990.75  | 1061.65 | 8.127           | 74.0           |
+
+Tp changes little with temperature because VPTAT and the charge current are both PTAT.
+The conversion time at the other corners was not measured. The crossings record
+("Shortest benches at the crossings of the ranges", `make crossings`) gives Tp at code 0
+between 767 and 1155 ns at its four corners, which would make a conversion at code 0 last
+between 6.3 and 9.5 ms.
+
+## 9 Reading noise (estimate)
+
+The reading noise is an estimate. ngspice has no periodic noise analysis and its devices
+are silent in transient, so the noise comes from .noise analyses at a DC operating point,
+typical corner, on the schematic (record "Reading noise estimate", `make noise`). Three
+causes are counted:
+
+- The comparator alone, held at its trip point and loaded by the first gates of its
+  phase driver. Its output noise above the oscillation frequency is referred to the input
+  by the gain there and divided by the ramp slope. The self-chopping cancels the noise
+  below the oscillation frequency.
+- The PTAT charge copy with the bandgap core behind it. Its current noise is integrated
+  over one half-period and divided by the charge current.
+- VPTAT/VREF, and the ratio of the two charge currents, each averaged over the 8192-period
+  gate. This keeps the flicker noise, which is not independent from edge to edge, and
+  cancels the core noise that both charge copies share.
+
+Edge errors are taken as independent, so over a conversion the 16384 PTAT edges and the
+16384·mu VREF edges add in quadrature. For the charge current the larger of the edge sum
+and the gate average is used. Noise below 1 Hz is counted as drift. The rppd resistors
+were checked to make noise in every analysis. The results are in the next table.
+
+| Temperature (C) | Edge jitter, PTAT (ps rms) | Edge jitter, VREF (ps rms) | Code (counts rms) | Reading (C rms) |
+|-----------------|----------------------------|----------------------------|-------------------|-----------------|
+| -40             | 191                        | 235                        | 0.273             | 0.014           |
+| 27              | 165                        | 185                        | 0.340             | 0.018           |
+| 125             | 150                        | 152                        | 0.441             | 0.023           |
+
+The ratio of the two charge currents averaged over the gate is the largest term,
+followed by VPTAT/VREF, and the comparator adds under 0.03 count. The estimate is well below one count (0.053 C), so the quantisation of the code
+sets the reading's repeatability. The wiring of the extracted comparator output is not in
+the comparator analysis.
+
+## 10 Trim procedure
+
+Each part is trimmed once. It is soaked at 27 C and converted at trim code 16, and the
+trim procedure turns that code into the trim code to program:
+
+    python3 -m pantherm.trim 5762
+
+The procedure recovers VPTAT/VREF from mu by removing the comparator delay share d,
+x = mu·(1 + d) - d, and does the same for the typical part's mu at 27 C. The VPTAT taps
+are spaced geometrically, each code scaling VPTAT by 1 + s, so the code is
+
+    k = k0 + ln(x_target/x_read)/ln(1 + s)
+
+rounded to the nearest integer, where k0 is the code applied during the reading (16
+unless --code gives another). A code that rounds into 0 to 31 is returned as it is. A part
+that needs a code outside 0 to 31 is outside the trim range, and the procedure stops with
+an error instead of returning a clamped code, so the part can be rejected at test. The
+benches apply the nearest end code to such a part, so that their rows show how far it
+misses. The constants below were fitted on the typical part with ramp_pair extracted.
+
+| Constant       | Value     | Meaning                                   |
+|----------------|-----------|-------------------------------------------|
+| mu_target      | 0.7035814 | mu of the typical part at 27 C, code 16   |
+| step s         | 0.0016584 | VPTAT ratio of adjacent codes, less one   |
+| delay_share d  | 0.0322099 | comparator delay as a share of VREF       |
+| A              | 430.1445  | slope of the reading law, C               |
+| B              | -276.0048 | offset of the reading law, C              |
+
+Codes 0 to 31 move the reading by about -8.0 to +7.5 C from code 16. The reading line is
+a minimax line over -40 to 125 C on the typical part, whose worst error is 0.42 C, so a
+trimmed part may read up to about that much off at 27 C itself.
+
+## 11 Layout
+
+ramp_pair, the two converters with their matched ramp capacitors and charge mirrors, is
+drawn by script from the PDK's parameterised cells. It measures 618 by 122 um and has no
+DRC error and an LVS match of its 218 devices (CI db4cb12). The four ramp capacitors
+form a common-centroid quad with dummies, the charge copies are interdigitated, and the
+two comparators are mirrored copies. Only ramp_pair is drawn. Bandgap and trim are
+simulated as schematics.
+
+![ramp_pair layout](../layout/ramp_pair.png)
+
+## 12 Rows not met and parts not built
+
+The following rows and parts are not met or not yet built, each with its reason.
+
+| Item | Status | Reason |
+|---|---|---|
+| model_agreement, resolution | not yet measured | the model's command bench, fed by block benches at each corner, is being built |
+| logic_bench, logic_reset | not yet measured | the self-checking bench around the model and the Icarus reset test are being built as benches |
+| flow_clock, flow_setup, flow_hold, flow_route | not yet measured | the OpenROAD flow script of pantherm_ctrl is being built |
+| untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.65 to +5.54 C at tt exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
+| transfer and error curves | not made | they need the model's transfer record |
+| CI time | over the aim | CI took 38.2 minutes against the 30 minute aim, because a comparator flip still takes about 280 time points and every larger step tried ends in a NaN iterate of the PSP103 models |
+| ramp_pair layout | open | the cross-coupled load devices are single devices, not in common centroid, and the lock record excludes oscillator lock only to within 0.08 C of mu = 2/3 |
+| planted faults in the model and the logic | not built | they follow the model and the logic bench |
