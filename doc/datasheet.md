@@ -36,7 +36,7 @@ shifters are inside the macro.
 | rst_n                 | input     | asynchronous reset, active low                             |
 | start                 | input     | starts one conversion, sampled on clk in idle              |
 | test_mode             | input     | static, end count 64 and both oscillators to pins          |
-| trim[4:0]             | input     | static PTAT-gain trim, 16 before trim                      |
+| trim[4:0]             | input     | static PTAT-gain trim, 16 during the trim reading          |
 | code[12:0]            | output    | 8192·mu, saturating at 8191, valid while done is high      |
 | done                  | output    | result valid                                               |
 | busy                  | output    | conversion in progress                                     |
@@ -100,7 +100,7 @@ the next CI run.
 | comparator_hysteresis (project) | ≤ 1 mV | 0.132 mV, worst of 50 samples a corner | | schematic | CI db4cb12 | met |
 | gain_error (ramp_pair) | 0 to 3.5 % | 2.32 % (1.34 % at tt, 0.08 % at ff_hot) | ss_cold | extracted layout | CI db4cb12 | met |
 
-The design resolution is A/8192 = 0.0525 C a count, from the fitted constants. It is not
+The design resolution is A/8192 = 0.0525 C a count, from the constants of section 10. It is not
 the resolution row, which the model must measure.
 
 Mismatch left after the trim is not judged by a row. In the record "Reading spread after
@@ -148,8 +148,7 @@ applied to the 1 C sweep.
 | ss_cold | 1.05411      | 1.05683     | 1.05760      | 19.98             |
 | ff_hot  | 1.04826      | 1.04906     | 1.04707      | 11.61             |
 
-VREF enters the reading only as a ratio. Its drift is a limit of the specification
-because it bounds the curvature that the linear reading law must absorb.
+VREF enters the reading only through the ratio mu.
 
 ## 7 Supply current
 
@@ -188,7 +187,8 @@ periods of section 5 (`make periods`) the times are as follows.
 
 Tp changes little with temperature because VPTAT and the charge current are both PTAT.
 The conversion time at the other corners was not measured. The crossings record
-("Shortest benches at the crossings of the ranges", `make crossings`) gives Tp at code 0
+("Shortest benches at the crossings of the ranges", `make crossings`, schematic with
+ramp_pair extracted) gives Tp at code 0
 between 767 and 1155 ns at its four corners, which would make a conversion at code 0 last
 between 6.3 and 9.5 ms.
 
@@ -221,9 +221,10 @@ were checked to make noise in every analysis. The results are in the next table.
 | 125             | 150                        | 152                        | 0.441             | 0.023           |
 
 The ratio of the two charge currents averaged over the gate is the largest term,
-followed by VPTAT/VREF, and the comparator adds under 0.03 count. The estimate is well below one count (0.053 C), so the quantisation of the code
-sets the reading's repeatability. The wiring of the extracted comparator output is not in
-the comparator analysis.
+followed by VPTAT/VREF, and the comparator adds under 0.03 count. The estimate is well
+below one count (0.053 C), so the quantisation of the code sets the reading's
+repeatability. The wiring of the extracted comparator output is not in the comparator
+analysis.
 
 ## 10 Trim procedure
 
@@ -243,7 +244,8 @@ unless --code gives another). A code that rounds into 0 to 31 is returned as it 
 that needs a code outside 0 to 31 is outside the trim range, and the procedure stops with
 an error instead of returning a clamped code, so the part can be rejected at test. The
 benches apply the nearest end code to such a part, so that their rows show how far it
-misses. The constants below were fitted on the typical part with ramp_pair extracted.
+misses. The constants below were fitted by `make constants` on the typical part, with
+bandgap and trim as schematics and ramp_pair extracted.
 
 | Constant       | Value     | Meaning                                   |
 |----------------|-----------|-------------------------------------------|
@@ -253,7 +255,7 @@ misses. The constants below were fitted on the typical part with ramp_pair extra
 | A              | 430.1445  | slope of the reading law, C               |
 | B              | -276.0048 | offset of the reading law, C              |
 
-Codes 0 to 31 move the reading by about -8.0 to +7.5 C from code 16. The reading line is
+By design, codes 0 to 31 move the reading by about -8.0 to +7.5 C from code 16. The reading line is
 a minimax line over -40 to 125 C on the typical part, whose worst error is 0.42 C, so a
 trimmed part may read up to about that much off at 27 C itself.
 
@@ -280,5 +282,5 @@ The following rows and parts are not met or not yet built, each with its reason.
 | untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.65 to +5.54 C at tt exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
 | transfer and error curves | not made | they need the model's transfer record |
 | CI time | over the aim | CI took 38.2 minutes against the 30 minute aim, because a comparator flip still takes about 280 time points and every larger step tried ends in a NaN iterate of the PSP103 models |
-| ramp_pair layout | open | the cross-coupled load devices are single devices, not in common centroid, and the lock record excludes oscillator lock only to within 0.08 C of mu = 2/3 |
+| ramp_pair layout | open | the cross-coupled comparator loads are single devices, not in common centroid, and the lock record found no lock, but its nearest run was 0.08 C from mu = 2/3, so a narrower lock range is not excluded |
 | planted faults in the model and the logic | not built | they follow the model and the logic bench |
