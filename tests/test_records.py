@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from pantherm.records import RecordError, read_transfer, read_vref
+from pantherm.records import RecordError, read_transfer, read_vref, write_failure
 
 CASES = Path(__file__).parent / "cases"
 ROOT  = Path(__file__).parent.parent
@@ -91,3 +91,12 @@ def test_missing_transfer_record_fails(tmp_path, monkeypatch):
                                      "--out", str(tmp_path)])
     assert module.main() == 1
     assert not (tmp_path / "transfer.png").exists()
+
+
+def test_failed_run_is_recorded(tmp_path):
+    path = tmp_path / "noise.md"
+    write_failure(path, "Reading noise estimate", "noise", "signoff sim", "no rppd noise vectors")
+    text = path.read_text()
+    assert text.startswith("# Reading noise estimate\n")
+    assert "Exit status: 1" in text
+    assert "no rppd noise vectors" in text

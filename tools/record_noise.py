@@ -21,6 +21,7 @@ from pantherm.constants import DESIGN                                      # noq
 from pantherm.noise import (NoiseError, charge_edge, comparator_edge,      # noqa: E402
                             conversion_counts, larger, quadrature, read_raw,
                             rppd_noise, spectrum, window_average)
+from pantherm.records import write_failure                               # noqa: E402
 from pantherm.sim import ROOT, SimulationError, log_figures               # noqa: E402
 from pantherm.trim import FULL_SCALE                                       # noqa: E402
 
@@ -278,6 +279,9 @@ def main():
     results = [estimate(temp, periods) for temp in TEMPS]
     OUTPUT.write_text(render(results, cpu, wall))
     for result in results:
+        for analysis, (rms, count) in result["rppd"].items():
+            print(f"{result['temp']:>4} C: rppd noise in {analysis}: {rms:.3e} rms, "
+                  f"{count} elements")
         print(f"{result['temp']:>4} C: {result['counts']:.4f} counts rms, "
               f"{result['reading_c']:.4f} C rms (estimate)")
     print(f"wrote {OUTPUT}")
@@ -288,5 +292,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (RecordError, NoiseError) as error:
+        write_failure(OUTPUT, "Reading noise estimate", "noise", COMMAND, error)
         print(f"record_noise: {error}", file=sys.stderr)
         sys.exit(1)

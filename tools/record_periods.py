@@ -17,9 +17,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pantherm.conversion import conversion_time, half_period_law          # noqa: E402
+from pantherm.conversion import (ConversionError, conversion_time,        # noqa: E402
+                                 half_period_law)
+from pantherm.records import write_failure                                # noqa: E402
 from pantherm.sim import (ROOT, TYPICAL_FOLDER, TYPICAL_VDD, TYPICAL_VDDD,  # noqa: E402
-                          measure_mu, typical_inputs)
+                          SimulationError, measure_mu, typical_inputs)
 from pantherm.constants import DESIGN                                    # noqa: E402
 from pantherm.trim import CENTRE_CODE, FULL_SCALE, reading_c              # noqa: E402
 
@@ -115,4 +117,10 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (SimulationError, ConversionError) as error:
+        write_failure(RECORDS / "periods.md", "Oscillator periods and conversion time", "periods",
+                      "python3 tools/record_periods.py --jobs 2", error)
+        print(f"record_periods: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -18,7 +18,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pantherm.periods import WaveformError, read_wrdata    # noqa: E402
-from pantherm.records import VREF_COLUMNS, read_vref       # noqa: E402
+from pantherm.records import (VREF_COLUMNS, RecordError,   # noqa: E402
+                              read_vref, write_failure)
 from pantherm.sim import ROOT                              # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -44,8 +45,7 @@ def main():
     printed = log.read_text(errors="replace")
     if status != 0:
         print(printed, file=sys.stderr)
-        print(f"record_vref: signoff sim exited with {status}", file=sys.stderr)
-        return 1
+        raise RecordError(f"signoff sim exited with {status}, see {log}")
 
     # ------------------------------------------------------------------------------
     # Collect the sweeps
@@ -56,12 +56,10 @@ def main():
         try:
             data = read_wrdata(data_file)
         except WaveformError as error:
-            print(f"record_vref: {error}", file=sys.stderr)
-            return 1
+            raise RecordError(str(error)) from None
         for name in ("temp-sweep", "vref", "vptat", "idda"):
             if name not in data:
-                print(f"record_vref: {data_file} has no column {name}", file=sys.stderr)
-                return 1
+                raise RecordError(f"{data_file} has no column {name}")
         for temp, vref, vptat, idda in zip(data["temp-sweep"], data["vref"], data["vptat"],
                                            data["idda"]):
             rows.append([corner, f"{temp:.1f}", f"{vref:.6f}", f"{vptat:.6f}", f"{idda:.3f}"])
@@ -127,4 +125,9 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except RecordError as error:
+        write_failure(OUTPUT, "VREF against temperature", "vref", COMMAND, error)
+        print(f"record_vref: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -82,4 +82,4 @@ counts rms by cause, and the reading noise through T = 430.14·mu -276.00 C.
 
 The largest estimate is 0.023 C rms at 125 C.
 
-CPU time of the signoff sim run, ngspice included: 15.7 s (10 s wall, two ngspice runs at a time).
+CPU time of the signoff sim run, ngspice included: 14.7 s (9 s wall, two ngspice runs at a time).
