@@ -12,7 +12,8 @@ is simulated alone at its trip point (output held at VDDA/2 by a loop that is
 open at every analysed frequency), with the first gates of its phase driver as
 load and without the wiring of the extracted ramp_pair. The charge copies of
 both converters are simulated with bandgap and trim behind them, their drains
-held at 1.6 V. Spectra run from 1 Hz to 100 GHz, 10 points a decade.
+held at 1.6 V. The comparator tail copies are not on VBP and VBPC there.
+Spectra run from 1 Hz to 100 GHz, 10 points a decade.
 The ramp slope and the periods come from the period record (ramp_pair
 extracted).
 
@@ -82,4 +83,4 @@ counts rms by cause, and the reading noise through T = 430.14·mu -276.00 C.
 
 The largest estimate is 0.023 C rms at 125 C.
 
-CPU time of the signoff sim run, ngspice included: 14.7 s (9 s wall, two ngspice runs at a time).
+CPU time of the signoff sim run, ngspice included: 15.0 s (9 s wall, two ngspice runs at a time).
