@@ -8,6 +8,12 @@ pantherm whole circuit, two test-mode conversions with the logic by d_cosim
 
 .include $ROOT/blocks/pantherm_analog.spice
 
+* A relative tolerance of 3e-4 here, against 1e-4 for the period benches,
+* cuts the time points of this run by about a quarter. The code and its
+* period-ratio prediction come from the same run, and a count is 2% of the
+* test-mode code.
+.option reltol=3e-4
+
 .csparam vth={vddd/2}
 
 * ------------------------------------------------------------------------------

@@ -216,6 +216,21 @@ fix, block by block.
    minutes, is the longest. The points an edge are still not cut at their
    cause. Not mended.
 
+   A profile of a whole-circuit run at tt, outside CI, shows where the time goes. The run
+   ends after 249,037 time points and 785,986 Newton iterations, 40 minutes of one core
+   run alone. Each test-mode conversion lasts about 71 us, and both conversions together
+   take 1270 points a microsecond, so the idle tail after the second done is only 4% of
+   the points. 81% of the time is spent loading the matrix, and the PSP103 MOS evaluation
+   is 55% of all CPU time. A trtol of 2 gives the same points as 1 in this run, so its
+   steps are not set by the truncation error alone. A relative tolerance of 3e-4 in the
+   whole-circuit deck alone cut its runs by 23%, to 30.5 to 31.8 minutes for the three
+   corners side by side, with the code error within 0.001 count and the supply current
+   within 0.02 uA of the runs at 1e-4, and none stopped. The deck now sets it. In period
+   runs the same tolerance saved only 12 to 20% and moved mu by up to 1.5e-5, so those
+   keep 1e-4. The constants check beside the first sign-off now runs at the lowest
+   priority, so it takes only cores that the sign-off leaves idle. The whole-circuit run
+   remains the longest, about 31 minutes, so CI still takes more than 30 minutes.
+
 5.4 Timestep too small is a NaN iterate
    A period run with trtol of 3 or more, reltol of 1e-3 or trapezoidal integration stops
    with 'timestep too small' at a comparator edge, naming an npn13G2 unit of the bandgap.
