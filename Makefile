@@ -9,6 +9,7 @@ BUILD    := build/rtl
 CTRL_SOURCES := rtl/pantherm_ctrl.sv
 COSIM_TOP    := rtl/pantherm_ctrl_cosim.sv
 TESTBENCH    := tb/pantherm_ctrl_tb.sv
+MODEL_TOP    := model/pantherm_model.sv tb/pantherm_model_top.sv
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
@@ -16,7 +17,7 @@ KLAYOUT  ?= klayout
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl rtl-test layout extract layout-png test constants-check pytest signoff convert constants crossings spread lock clean
+.PHONY: all rtl rtl-test model-convert layout extract layout-png test constants-check pytest signoff convert constants crossings spread lock transfer clean
 
 all: rtl layout
 
@@ -34,6 +35,13 @@ $(BUILD)/pantherm_ctrl_tb.vvp: $(CTRL_SOURCES) $(TESTBENCH) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s pantherm_ctrl_tb -o $@ $(CTRL_SOURCES) $(TESTBENCH)
 
 rtl-test: $(BUILD)/pantherm_ctrl_tb.vvp
+	$(VVP) -n $<
+
+# one full conversion of the model with its typical figures at 27 C
+$(BUILD)/pantherm_model_top.vvp: $(CTRL_SOURCES) $(MODEL_TOP) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s pantherm_model_top -o $@ $(CTRL_SOURCES) $(MODEL_TOP)
+
+model-convert: $(BUILD)/pantherm_model_top.vvp
 	$(VVP) -n $<
 
 $(BUILD):
@@ -139,6 +147,15 @@ spread: rtl layout
 lock: rtl layout
 	$(call record,lock,Oscillator lock near mu of 2/3,\
 	  $(SIGNOFF) sim -j 1 $(RECORDS) lock --corner tt)
+
+# the model's reading from -40 to 125 C after one trim, at tt, ss_cold and ff_hot
+TRANSFER := $(SIGNOFF) sim -j 3 $(RECORDS) transfer --corner tt,ss_cold,ff_hot --samples 0 --out build/records/transfer
+
+transfer: rtl layout extract
+	@mkdir -p doc/records build/records
+	-$(TRANSFER) > build/records/transfer.log 2>&1; echo $$? > build/records/transfer.status
+	$(PYTHON) tools/transfer_record.py --runs build/records/transfer --command "$(TRANSFER)" \
+	  --log build/records/transfer.log --status build/records/transfer.status
 
 clean:
 	rm -rf build

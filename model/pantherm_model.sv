@@ -14,42 +14,48 @@ module pantherm_model (
     // Block figures
     // -------------------------------------------------------------------------
 
-    // Each figure X is given at ref_temp_c and follows
+    // Every figure X is given at ref_temp_c and follows
     // X(T) = X * (1 + tc1 * (T - ref_temp_c) + tc2 * (T - ref_temp_c)**2).
-    // The defaults are the typical part at 27 C (bandgap and trim schematic,
-    // ramp_pair extracted), so a logic bench runs without arguments.
+    // The defaults are the block runs of the typical part at 27 C, 3.3 V and
+    // 1.2 V (bandgap and trim schematic, ramp_pair extracted, model bench),
+    // so a logic bench runs without arguments.
     real temp_c      = 27.0;
     real ref_temp_c  = 27.0;
     int  trim_code   = 16;
+    int  centre_code = 16;
 
-    real vptat       = 0.730075;    // V, trim code 16
+    real vptat       = 0.730075;     // V, string tap at centre_code
     real vptat_tc1   = 0.0;
     real vptat_tc2   = 0.0;
-    real trim_step   = 0.0016584;   // VPTAT ratio a code, less one
+    real trim_step   = 0.0016584;    // VPTAT ratio of adjacent codes, less one
 
-    real vref        = 1.05193;     // V
+    real vref        = 1.05193;      // V
     real vref_tc1    = 0.0;
     real vref_tc2    = 0.0;
 
-    // half-period law t = a * V + b of each converter
-    real a_ptat      = 0.6626e-6;   // s/V
+    real a_ptat      = 6.27490e-7;   // s/V
     real a_ptat_tc1  = 0.0;
     real a_ptat_tc2  = 0.0;
-    real b_ptat      = 0.0;         // s
+    real b_ptat      = 25.860e-9;    // s
     real b_ptat_tc1  = 0.0;
     real b_ptat_tc2  = 0.0;
-    real a_ref       = 0.6536e-6;
+
+    real a_ref       = 6.29261e-7;   // s/V
     real a_ref_tc1   = 0.0;
     real a_ref_tc2   = 0.0;
-    real b_ref       = 0.0;
+    real b_ref       = 25.733e-9;    // s
     real b_ref_tc1   = 0.0;
     real b_ref_tc2   = 0.0;
 
-    // results, in seconds and volts
+    // results, in volts and seconds
     real vptat_at;
     real vref_at;
     real half_ptat;
     real half_ref;
+
+    // -------------------------------------------------------------------------
+    // Laws
+    // -------------------------------------------------------------------------
 
     function automatic real at_temp(input real value, input real tc1, input real tc2);
         real offset;
@@ -57,48 +63,69 @@ module pantherm_model (
         at_temp = value * (1.0 + tc1 * offset + tc2 * offset * offset);
     endfunction
 
+    // The taps are spaced geometrically, so every code scales VPTAT by 1 + step.
+    function automatic real vptat_law(input int code);
+        vptat_law = at_temp(vptat, vptat_tc1, vptat_tc2) * (1.0 + trim_step) ** (code - centre_code);
+    endfunction
+
+    function automatic real vref_law();
+        vref_law = at_temp(vref, vref_tc1, vref_tc2);
+    endfunction
+
+    // t = a * V + b, with b holding the comparator delay
+    function automatic real half_period(input real a, input real b, input real v);
+        half_period = a * v + b;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Figures from plusargs
+    // -------------------------------------------------------------------------
+
     task automatic read_figure(input string name, inout real value);
         real given;
         if ($value$plusargs({name, "=%f"}, given)) value = given;
     endtask
 
     initial begin
-        read_figure("temp_c",     temp_c);
-        read_figure("ref_temp_c", ref_temp_c);
+        read_figure("temp_c",      temp_c);
+        read_figure("ref_temp_c",  ref_temp_c);
         void'($value$plusargs("trim_code=%d", trim_code));
-        read_figure("vptat",      vptat);
-        read_figure("vptat_tc1",  vptat_tc1);
-        read_figure("vptat_tc2",  vptat_tc2);
-        read_figure("trim_step",  trim_step);
-        read_figure("vref",       vref);
-        read_figure("vref_tc1",   vref_tc1);
-        read_figure("vref_tc2",   vref_tc2);
-        read_figure("a_ptat",     a_ptat);
-        read_figure("a_ptat_tc1", a_ptat_tc1);
-        read_figure("a_ptat_tc2", a_ptat_tc2);
-        read_figure("b_ptat",     b_ptat);
-        read_figure("b_ptat_tc1", b_ptat_tc1);
-        read_figure("b_ptat_tc2", b_ptat_tc2);
-        read_figure("a_ref",      a_ref);
-        read_figure("a_ref_tc1",  a_ref_tc1);
-        read_figure("a_ref_tc2",  a_ref_tc2);
-        read_figure("b_ref",      b_ref);
-        read_figure("b_ref_tc1",  b_ref_tc1);
-        read_figure("b_ref_tc2",  b_ref_tc2);
+        void'($value$plusargs("centre_code=%d", centre_code));
+        read_figure("vptat",       vptat);
+        read_figure("vptat_tc1",   vptat_tc1);
+        read_figure("vptat_tc2",   vptat_tc2);
+        read_figure("trim_step",   trim_step);
+        read_figure("vref",        vref);
+        read_figure("vref_tc1",    vref_tc1);
+        read_figure("vref_tc2",    vref_tc2);
+        read_figure("a_ptat",      a_ptat);
+        read_figure("a_ptat_tc1",  a_ptat_tc1);
+        read_figure("a_ptat_tc2",  a_ptat_tc2);
+        read_figure("b_ptat",      b_ptat);
+        read_figure("b_ptat_tc1",  b_ptat_tc1);
+        read_figure("b_ptat_tc2",  b_ptat_tc2);
+        read_figure("a_ref",       a_ref);
+        read_figure("a_ref_tc1",   a_ref_tc1);
+        read_figure("a_ref_tc2",   a_ref_tc2);
+        read_figure("b_ref",       b_ref);
+        read_figure("b_ref_tc1",   b_ref_tc1);
+        read_figure("b_ref_tc2",   b_ref_tc2);
 
-        if (trim_code < 0 || trim_code > 31) $fatal(1, "trim code %0d is not one of 0 to 31", trim_code);
+        if (trim_code < 0 || trim_code > 31)
+            $fatal(1, "trim code %0d is not one of 0 to 31", trim_code);
 
-        // inputs of the converters
-        vptat_at  = at_temp(vptat, vptat_tc1, vptat_tc2) * (1.0 + trim_step) ** (trim_code - 16);
-        vref_at   = at_temp(vref, vref_tc1, vref_tc2);
+        // converter inputs
+        vptat_at  = vptat_law(trim_code);
+        vref_at   = vref_law();
 
         // half periods
-        half_ptat = at_temp(a_ptat, a_ptat_tc1, a_ptat_tc2) * vptat_at
-                  + at_temp(b_ptat, b_ptat_tc1, b_ptat_tc2);
-        half_ref  = at_temp(a_ref, a_ref_tc1, a_ref_tc2) * vref_at
-                  + at_temp(b_ref, b_ref_tc1, b_ref_tc2);
+        half_ptat = half_period(at_temp(a_ptat, a_ptat_tc1, a_ptat_tc2),
+                                at_temp(b_ptat, b_ptat_tc1, b_ptat_tc2), vptat_at);
+        half_ref  = half_period(at_temp(a_ref, a_ref_tc1, a_ref_tc2),
+                                at_temp(b_ref, b_ref_tc1, b_ref_tc2), vref_at);
 
-        if (half_ptat <= 0.0 || half_ref <= 0.0) $fatal(1, "half periods %g s and %g s", half_ptat, half_ref);
+        if (!(half_ptat > 0.0) || !(half_ref > 0.0))
+            $fatal(1, "half periods %g s and %g s are not positive", half_ptat, half_ref);
     end
 
     // -------------------------------------------------------------------------
