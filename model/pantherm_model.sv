@@ -16,9 +16,11 @@ module pantherm_model (
 
     // Every figure X is given at ref_temp_c and follows
     // X(T) = X * (1 + tc1 * (T - ref_temp_c) + tc2 * (T - ref_temp_c)**2).
-    // The defaults are the block runs of the typical part at 27 C, 3.3 V and
-    // 1.2 V (bandgap and trim schematic, ramp_pair extracted, model bench),
-    // so a logic bench runs without arguments.
+    // The defaults are the block figures of the typical part at 27 C, 3.3 V
+    // and 1.2 V, from the block runs of the model bench (signoff sim
+    // signoff/pantherm.toml model --corner tt --at temp=27), with bandgap and
+    // trim schematic and ramp_pair extracted. A logic bench therefore runs
+    // without arguments, and one conversion gives code 5765.
     real temp_c      = 27.0;
     real ref_temp_c  = 27.0;
     int  trim_code   = 16;
