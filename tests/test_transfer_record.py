@@ -49,3 +49,20 @@ def test_wrong_corner_in_file(tmp_path):
     tool = load_tool()
     with pytest.raises(tool.RecordError):
         tool.read_corner(RUNS / "spec" / "transfer" / "tt" / "transfer.csv", "ff_hot")
+
+
+def test_transfer_fits_every_figure():
+    spec = importlib.util.spec_from_file_location("transfer_bench", ROOT / "benches" / "transfer.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    laws = {"vptat": (0.73, 3.3e-3, 1e-6), "vref": (1.05, -2e-5, -1e-7),
+            "a_ptat": (6.3e-7, -3e-3, 8e-6), "b_ptat": (2.6e-8, 1e-3, 0.0),
+            "a_ref": (6.2e-7, -3e-3, 9e-6), "b_ref": (2.5e-8, 2e-3, 0.0)}
+    per_temp = {temp: {name: value * (1 + tc1 * (temp - 27) + tc2 * (temp - 27) ** 2)
+                       for name, (value, tc1, tc2) in laws.items()}
+                for temp in (-40, 27, 125)}
+    figures = bench.temperature_figures(per_temp)
+    for name, (value, tc1, tc2) in laws.items():
+        assert figures[name] == pytest.approx(value, rel=1e-12)
+        assert figures[f"{name}_tc1"] == pytest.approx(tc1, rel=1e-9, abs=1e-15)
+        assert figures[f"{name}_tc2"] == pytest.approx(tc2, rel=1e-6, abs=1e-15)
