@@ -4,7 +4,6 @@
 
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -20,9 +19,6 @@ from pantherm.trim import Design
 CASES = Path(__file__).parent / "cases"
 
 DESIGN = Design(mu_target=0.7, step=0.0016584, delay_share=0.03, slope_c=430.0, offset_c=-276.0)
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
 
 FIGURES = {"vptat": 0.6, "vref": 1.0, "a_ptat": 1e-6, "b_ptat": 0.0, "a_ref": 1e-6, "b_ref": 0.0}
 
@@ -163,24 +159,22 @@ def test_plusargs_bad(figures, code):
 # Full conversions of the model with pantherm_ctrl
 # ------------------------------------------------------------------------------
 
+# Without Icarus the fixture raises, so these tests fail rather than skip.
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
     return compile_model(tmp_path_factory.mktemp("model"))
 
 
-@needs_icarus
 def test_conversion_ratio(image):
     assert abs(run_model(image, plusargs(FIGURES, 27, 16, 0.0)) - 0.6 * 8192) <= 1
 
 
-@needs_icarus
 def test_conversion_offsets(image):
     # (0.6 + 0.1) / (1.0 - 0.05) of full scale; swapped offsets would give 0.5/1.1
     figures = dict(FIGURES, b_ptat=0.1e-6, b_ref=-0.05e-6)
     assert abs(run_model(image, plusargs(figures, 27, 16, 0.0)) - 8192 * 0.7 / 0.95) <= 1
 
 
-@needs_icarus
 def test_conversion_trim_law(image):
     # four codes up at 1% a code: geometric 1.01**4, where a linear law gives 1.04
     code = run_model(image, plusargs(FIGURES, 27, 20, 0.01))
@@ -188,7 +182,6 @@ def test_conversion_trim_law(image):
     assert abs(code - 8192 * 0.6 * 1.04) > 2
 
 
-@needs_icarus
 def test_conversion_temperature_law(image):
     # VPTAT 10% up 100 C above the reference, VREF 1% down
     figures = dict(FIGURES, vptat_tc1=1e-3, vref_tc1=-1e-4)
@@ -196,7 +189,6 @@ def test_conversion_temperature_law(image):
     assert abs(code - 8192 * 0.66 / 0.99) <= 1
 
 
-@needs_icarus
 def test_conversion_bad_code(image):
     arguments = [argument for argument in plusargs(FIGURES, 27, 16, 0.0)
                  if not argument.startswith("+trim_code")] + ["+trim_code=40"]
