@@ -4,11 +4,9 @@
 # ==============================================================================
 """Command bench of signoff: the model's reading against the transistors' reading.
 
-The model takes its figures from block runs at the row's corner and
-temperature: an operating point of bandgap and trim, and two runs of the
-extracted ramp_pair biased by the bandgap, with the converter inputs swapped
-between them. The transistor reading comes from one period run of
-pantherm_analog at the same trim code.
+The model's figures come only from block runs at the row's corner and
+temperature, never from the period run of pantherm_analog that it is
+compared with.
 """
 
 import os
@@ -55,7 +53,9 @@ def main():
         # transistors
         transistor = measure_mu(header, netlist, folder, "transistor", temp, vdd, vddd, code)
 
-        # VPTAT and VREF a degree either side, the converters' law held at the row's temperature
+        # model a degree either side, VPTAT and VREF from operating points
+        # The converters' law is held at 125 C. Its drift over a degree moves
+        # both converters alike, so it leaves mu all but unchanged.
         span_codes = []
         if temp == RESOLUTION_TEMP:
             for span_temp in RESOLUTION_SPAN:
