@@ -103,23 +103,36 @@ The test command, which CI runs after building the logic:
     make test
 
 `make test` draws and extracts ramp_pair, runs pytest (the trim procedure, the period
-measurement, the fits, the bench arithmetic and the Icarus testbench of pantherm_ctrl),
+measurement, the fits, the model arithmetic, the flow's figures, the bench arithmetic and
+the Icarus testbench of pantherm_ctrl),
 prints `signoff/pending` and then runs `signoff run signoff/pantherm.toml` and
 `signoff run signoff/ramp_pair.toml`. Beside the first sign-off it refits the reading and
 trim constants and fails when pantherm/constants.py differs from the refit. The second
 judges the drawn ramp_pair on its own (DRC, LVS, extraction and its period-ratio row).
+The first also runs the model bench (block runs, one transistor period run and a full
+13-bit conversion of the real-number model at each corner and temperature), the logic
+bench around the model (`make logic-bench`), the reset test (`make reset-test`) and the
+stock OpenROAD flow of pantherm_ctrl at the slow and fast corners (`make flow`, which
+writes only under build/).
 `make layout` draws it into build/gds/ramp_pair.gds with KLayout, and `make layout-png`
 remakes the committed picture layout/ramp_pair.png. `.ci/run` installs what is missing and
 runs it from a clean build.
 
-Three records are too long for CI and are made by hand. Each writes its figures, misses
-too, with the command that made it, to doc/records/:
+The records below are too long for CI and are made by hand. Each writes its figures,
+misses too, with the command that made it, to doc/records/:
 
 | Target | Record |
 |---|---|
+| `make transfer` | the model from -40 to 125 C in 5 C steps after one trim at 27 C, at tt, ss_cold and ff_hot |
+| `make periods` | periods, code and conversion time of the typical part at -40, 27 and 125 C |
+| `make noise` | reading noise estimate from .noise of the comparator and the charge copies |
+| `make vref` | VREF and the bandgap current from -40 to 125 C at tt, ss_cold and ff_hot |
 | `make crossings` | drift, startup, trim_steps and osc at ff 3.0 V 125 C, ss 3.6 V -40 C, sf and fs at 27 C, with passives and bipolars opposite to the MOS corner |
 | `make spread` | 16 mismatch samples trimmed at 27 C and read at -40 and 125 C |
 | `make lock` | the typical part near mu = 2/3, 40 periods at three temperatures 0.1 C apart |
+
+`make plots` draws the datasheet's curves (doc/plots/) from the transfer and VREF records,
+with matplotlib. The datasheet is doc/datasheet.md.
 
 ## 3 Files
 
@@ -129,14 +142,16 @@ The files are laid out as the next table shows.
 |---|---|
 | blocks/ | bandgap, trim, ramp_pair (with converter, comparator and phase_driver) and the pantherm_analog top, as SPICE subcircuits |
 | rtl/ | pantherm_ctrl conversion control, and the wrapper that the whole-circuit bench loads |
-| tb/ | self-checking Icarus testbench of pantherm_ctrl |
-| benches/ | ngspice decks and the command benches (reading, trim, loop, spread, lock) |
-| pantherm/ | trim procedure, period measurement and fitted constants (Python) |
-| tools/ | generator of pantherm/constants.py and the conversion command |
+| model/ | real-number SystemVerilog model of the analog macro |
+| tb/ | Icarus testbenches of pantherm_ctrl: its own, the logic bench around the model, the reset test and the model's host top |
+| flow/ | settings, constraints and script of the stock OpenROAD flow of pantherm_ctrl |
+| benches/ | ngspice decks and the command benches (reading, trim, loop, model, spread, lock, transfer) |
+| pantherm/ | trim procedure, period measurement, fitted constants, block runs and model arithmetic, noise and record helpers (Python) |
+| tools/ | generator of pantherm/constants.py, the conversion command, the record writers and the plot scripts |
 | layout/ | KLayout script of the ramp_pair layout and its generated picture |
 | signoff/ | configurations, the locked limits and the pending list |
 | records/ | configuration of the records made outside CI |
-| doc/ | design review findings, design failures, mismatch and charge-current notes, and the records |
+| doc/ | datasheet and its plots, design review findings, design failures, mismatch and charge-current notes, and the records |
 
 ## 4 Trim
 
