@@ -114,6 +114,14 @@ fix, block by block.
    rst_n started at 0, so no falling edge reached the flops and they stayed unknown. The
    testbench now starts rst_n unknown and drives it low at time 0.
 
+3.3 Hold repair stopped in the flow
+   The first flow run stopped in the repair after clock tree synthesis with RSZ-0060
+   (maximum buffer count) after adding 102 hold buffers, with 67 endpoints short of hold
+   by up to 0.132 ns at the fast corner. A clock uncertainty of 0.25 ns applied to hold as
+   well as setup, on top of a hold margin of 0.1 ns. The uncertainty is now 0.25 ns for
+   setup and 0.05 ns for hold, with HOLD_SLACK_MARGIN 0.05, and the repair finds no
+   violation (hold slack +0.066 ns at the fast corner, flow bench).
+
 4 Benches
 =========
 
@@ -192,6 +200,27 @@ fix, block by block.
    scaled with the PTAT current, for the slowest period. It now allows 2.0 us. The run
    then read -0.008 C (reading bench, ss_cold, 125 C, ramp_pair extracted).
 
+4.14 Noise analysis under KLU
+   .noise stops with 'Noise simulation is not (yet) supported with option KLU', which the
+   sign-off options set for every bench. The noise decks set '.option sparse', which
+   overrides it for those runs only.
+
+4.15 Repeated noise source names
+   The PSP103 build names two of its noise sources 'flicker', so a raw-file reader that
+   rejects repeated vector names failed. The reader keeps the second as 'flicker#2'.
+
+4.16 Noise integrated on a linear grid
+   Integrating the charge-current noise on a linear frequency grid missed the steep
+   low-frequency part, and one edge's charge jitter read 1055 ps instead of 98 ps. The
+   integration now uses a logarithmic grid of 1000 points a decade, and a test fails if
+   the weighting above 20 over the window is doubled.
+
+4.17 Typical header rewritten by parallel callers
+   pantherm.sim.typical_inputs rewrites build/fit/header.spice and cells.spice at every
+   call. Three scratch runs that called it at once gave one ngspice run a half-written file
+   ('unknown subckt'). A parallel caller must call it once before its workers start, as
+   tools/fit_constants.py does. The sign-off benches use the header that signoff writes.
+
 5 Open failures
 ===============
 
@@ -228,8 +257,11 @@ fix, block by block.
    within 0.02 uA of the runs at 1e-4, and none stopped. The deck now sets it. In period
    runs the same tolerance saved only 12 to 20% and moved mu by up to 1.5e-5, so those
    keep 1e-4. The constants check beside the first sign-off now runs at the lowest
-   priority, so it takes only cores that the sign-off leaves idle. The whole-circuit run
-   remains the longest, about 31 minutes, so CI still takes more than 30 minutes.
+   priority, so it takes only cores that the sign-off leaves idle. In the clean-clone CI
+   run of commit 3a0f739 the whole-circuit runs took 81.5 CPU minutes in all, with 28.4
+   minutes at ff_hot as the longest, against 107.4 and 36.9 before. That run also holds
+   the model bench (nine points of about 5.3 CPU minutes) and its planted fault, which
+   reruns all nine points, so it took 3771 s. Not mended.
 
 5.4 Timestep too small is a NaN iterate
    A period run with trtol of 3 or more, reltol of 1e-3 or trapezoidal integration stops

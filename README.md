@@ -26,58 +26,77 @@ during 8192 PTAT periods, so the code is 8192·Tp/Tr, and the reading is T = A·
 
 ## 1 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit db4cb12 with
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3a0f739 with
 an empty HOME, on 8 cores, which ran `signoff run signoff/pantherm.toml` (SIGNOFF OPEN)
-and `signoff run signoff/ramp_pair.toml` (SIGNOFF PASS) in 2295 s. ramp_pair is
+and `signoff run signoff/ramp_pair.toml` (SIGNOFF PASS) in 3771 s. ramp_pair is
 simulated as its extracted layout (capacitance only) in every bench of both
 configurations. bandgap and trim are schematic transistor netlists, so signoff labels the
-rows of the macro as schematic. No figure comes from the model, which is not built yet.
-The limit is the specification's, and the worst corner is given.
+rows of the macro as schematic. The model rows compare the real-number model, fed by block
+runs at the same corner and temperature, with the transistors (ramp_pair extracted). The
+limit is the specification's, and the worst corner is given.
 
-| Row | Bench | Figure, worst over corners | Netlist | Limit | Status |
+| Row | Bench | Figure, worst over corners | Source | Limit | Status |
 |---|---|---|---|---|---|
 | whole_typical | whole | -0.037 count at tt | ramp_pair extracted | ±1 count | met |
-| whole | whole | -0.037 at tt, +0.023 at ss_cold, -0.024 at ff_hot | ramp_pair extracted | ±1 count | met |
+| whole | whole | -0.037 at tt, +0.024 at ss_cold, -0.024 at ff_hot | ramp_pair extracted | ±1 count | met |
 | supply_current | whole | 110.7 uA at tt, 27 C | ramp_pair extracted | ≤ 160 uA | met |
 | reading_error | reading | +0.53 C at ss_cold, -40 C (all nine points -0.39 to +0.53 C) | ramp_pair extracted | ±3.0 C | met |
 | trim_coverage | trim | -0.25 C at ff_hot sample 5 (24 samples, -0.25 to +0.23 C) | ramp_pair extracted | ±0.3 C | met |
 | osc_frequency | osc | 1.311 MHz at ff_hot, -40 C | ramp_pair extracted | ≤ 10 MHz | met |
 | vref_drift | drift | 20.0 ppm/C at ss_cold (9.0 at tt, 11.6 at ff_hot) | schematic | ≤ 60 ppm/C | met |
 | startup | startup | 16.2 us at ff_hot (13.1 at tt, 10.3 at ss_cold) | ramp_pair extracted | ≤ 20 us | met |
-| model_agreement | none | model not built | | ±0.3 C | pending |
-| logic_bench, logic_reset | none | not built as benches | | 0 | pending |
-| flow_clock, flow_setup, flow_hold, flow_route | none | flow not built | | | pending |
+| model_agreement | model | +0.129 C at ss_cold, -40 C (all nine points +0.033 to +0.129 C) | model against transistors, ramp_pair extracted | ±0.3 C | met |
+| logic_bench | logic | 0 failed checks (model and RTL in Icarus, two runs) | model and RTL | 0 | met |
+| logic_reset | reset | 0 unknown outputs | RTL in Icarus | 0 | met |
+| flow_clock | flow | 50 ns on clk, osc_ptat and osc_ref | OpenROAD flow | ≤ 50 ns | met |
+| flow_setup | flow | +14.262 ns (slow corner, 5% derate) | OpenROAD flow | ≥ 0 | met |
+| flow_hold | flow | +0.066 ns (fast corner, 5% derate) | OpenROAD flow | ≥ 0 | met |
+| flow_route | flow | 0 violations | OpenROAD flow | 0 | met |
 | trim_step_min, trim_step_max (project) | trim_steps | 0.1664 to 0.1670% a code | schematic | 0.15 to 0.185% | met |
 | mu_max (project) | osc | 0.9600 at ff_hot, 125 C, code 31 | ramp_pair extracted | ≤ 0.97 | met |
 | core_phase_margin (project) | loop | 180 degrees (the loop gain stays below 1 at every frequency) | schematic | ≥ 45 degrees | met |
 | core_positive_gain (project) | loop | 0.504 at ss_cold | schematic | < 1 | met |
-| comparator_hysteresis (project) | comparator | 0.132 mV, worst of 50 samples at each corner | schematic | ≤ 1 mV | met |
+| comparator_hysteresis (project) | comparator | 0.132 mV, worst of 50 mismatch samples at tt | schematic | ≤ 1 mV | met |
 | gain_error (ramp_pair) | ramp_pair | 2.32% at ss_cold (1.34% at tt, 0.08% at ff_hot) | extracted | 0 to 3.5% | met |
+| resolution (stretch) | model | 0.0513 C a count at 125 C at every corner | model | ≤ 0.1 C | stretch, met |
 | untrimmed_spread (stretch) | trim | 3 sigma band -5.65 to +5.54 C at tt | ramp_pair extracted | ±5 C at 3 sigma | stretch, unmet |
-| resolution (stretch) | none | model not built | | ≤ 0.1 C | stretch, not run |
 
 The drawn ramp_pair is 618 by 122 um (layout/ramp_pair.png), with zero DRC errors and an
-LVS match of its 218 devices. The planted faults (two trim bits swapped, the start-up
-injector disconnected, a missing via on the ramp capacitors) were each caught. At the
-typical corner and 27 C, with ramp_pair extracted, the period ratio is 0.70358 (Tp 967.5 ns,
-Tr 1375.0 ns) against VPTAT/VREF of 0.69403, from `make constants`. The reading line is
-T = 430.14·mu - 276.00 C, with a worst error of 0.42 C over -40 to 125 C. The list of rows
-and parts not yet met or built is `signoff/pending`.
+LVS match of its 218 devices. The five planted faults (two trim bits swapped in the tap
+tree, the start-up injector disconnected, two trim pins swapped where the top level joins
+the trim block, a full-scale end count that wraps to zero, and a missing via on the ramp
+capacitors) were each caught. At the typical corner and 27 C, with ramp_pair extracted,
+the period ratio is 0.70358 (Tp 967.5 ns, Tr 1375.0 ns) against VPTAT/VREF of 0.69403,
+from `make constants`. The reading line is T = 430.14·mu - 276.00 C, with a worst error of
+0.42 C over -40 to 125 C. The list of rows not yet met is `signoff/pending`.
 
 The CPU time of each bench in that run, summed over its runs, is shown in the next table.
-Every run is one ngspice thread.
+Every ngspice run is one thread, and the flow runs on two.
 
 | Bench | Runs | CPU time | Longest run |
 |---|---|---|---|
-| whole | 3 | 107.4 min | 36.9 min (ff_hot) |
-| trim | 24 | 84.6 min | 4.4 min |
-| reading | 9 | 31.0 min | 4.1 min |
-| osc | 6 | 25.2 min | 4.5 min |
-| comparator | 50 (tt) | 7.0 min | 0.2 min |
-| drift, startup, loop, trim_steps | 12 | 3.1 min | 0.5 min |
-| ramp_pair (own configuration) | 3 | 1.3 min | 0.5 min |
+| whole | 3 | 81.5 min | 28.4 min (ff_hot) |
+| trim | 24 | 89.5 min | 4.4 min |
+| model | 9 | 47.6 min | 6.0 min (ss_cold, -40 C) |
+| reading | 9 | 31.3 min | 3.9 min |
+| osc | 6 | 19.0 min | 3.3 min |
+| comparator | 50 (tt) | 7.5 min | 0.2 min |
+| flow | 1 | 1.5 min (wall, two threads) | 1.5 min |
+| drift, startup, loop, trim_steps | 12 | 3.5 min | 0.6 min |
+| logic, reset | 2 | 0.1 min | 0.1 min |
+| planted faults (model_agreement at nine points, startup, trim_steps, logic) | 16 | 49.2 min | 6.5 min |
+| ramp_pair (own configuration) | 3 | 1.5 min | 0.5 min |
 
-The constants check beside the first sign-off matched. The records made outside CI are in doc/records (section 2). At the crossings of the ranges
+The sign-off of the macro took 2202 s for its rows and 1506 s for its faults, where the
+fault aimed at model_agreement reran the model bench at all nine points, two at a time.
+The constants check (ten period runs at the lowest priority beside the first sign-off)
+matched. Its CPU time was not measured separately.
+
+The records made outside CI are in doc/records (section 2). On the model, fed by block
+runs at -40, 27 and 125 C, the worst error after one trim at 27 C from -40 to 125 C in 5 C
+steps is +0.54 C at tt, +0.65 C at ss_cold and +0.60 C at ff_hot (`make transfer`). The
+reading noise is estimated from .noise at 0.014 to 0.023 C rms a conversion at tt
+(`make noise`, schematic). At the crossings of the ranges
 every row of the shortest benches is met, with the start-up at 18.1 us at ff, 3.0 V and
 125 C as the closest. After one trim at 27 C, 16 mismatch samples at tt read -0.70 to
 +1.58 C (3 sigma band) at -40 C and -1.25 to +1.99 C at 125 C. The lock record found no

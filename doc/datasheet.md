@@ -65,43 +65,42 @@ trim[4:0] and test_mode must be held still during a conversion.
 ## 4 Characteristics
 
 Every row of the locked specification and every row of the project's own is listed in
-the next table with its worst figure over the corners. Unless a row says otherwise, the
-run is the clean-clone CI run of commit db4cb12 (written CI db4cb12), which ran the
-sign-off of the macro and of the drawn ramp_pair. "Schematic, ramp_pair extracted" means
-that bandgap and trim are simulated as schematic transistor netlists and ramp_pair as its
-extracted layout (capacitance only). The rows of the model, the logic bench and the flow
-are being built now, so they are given as not yet measured. They will be filled in after
-the next CI run.
+the next table with its worst figure over the corners. The run is the clean-clone CI run
+of commit 3a0f739 (written CI 3a0f739), which ran the sign-off of the macro and of the
+drawn ramp_pair. "Schematic, ramp_pair extracted" means that bandgap and trim are
+simulated as schematic transistor netlists and ramp_pair as its extracted layout
+(capacitance only). The model rows compare the real-number model, whose figures come from
+block runs at the same corner and temperature, with one period run of the transistors.
 
 | Row | Limit | Figure, worst | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| whole_typical | ±1 count | -0.037 count | tt | schematic, ramp_pair extracted | CI db4cb12 | met |
-| whole | ±1 count | -0.037 count (+0.023 at ss_cold, -0.024 at ff_hot) | tt | schematic, ramp_pair extracted | CI db4cb12 | met |
-| supply_current | ≤ 160 uA | 110.7 uA | tt, 27 C | schematic, ramp_pair extracted | CI db4cb12 | met |
-| osc_frequency | ≤ 10 MHz | 1.311 MHz | ff_hot, -40 C | schematic, ramp_pair extracted | CI db4cb12 | met |
-| reading_error | ±3.0 C | +0.53 C (nine points from -0.39 to +0.53 C) | ss_cold, -40 C | schematic, ramp_pair extracted | CI db4cb12 | met |
-| trim_coverage | ±0.3 C | -0.25 C (24 samples from -0.25 to +0.23 C) | ff_hot, sample 5 | schematic, ramp_pair extracted | CI db4cb12 | met |
-| vref_drift | ≤ 60 ppm/C | 20.0 ppm/C (9.0 at tt, 11.6 at ff_hot) | ss_cold | schematic | CI db4cb12 | met |
-| startup | ≤ 20 us | 16.2 us (13.1 at tt, 10.3 at ss_cold) | ff_hot | schematic, ramp_pair extracted | CI db4cb12 | met |
-| model_agreement | ±0.3 C | not yet measured | | model against transistors | | pending |
-| logic_bench | 0 failures | not yet measured | | model and RTL | | pending |
-| logic_reset | 0 unknown outputs | not yet measured | | RTL in Icarus | | pending |
-| flow_clock | ≤ 50 ns | not yet measured | | OpenROAD flow | | pending |
-| flow_setup | ≥ 0 ns | not yet measured | | OpenROAD flow | | pending |
-| flow_hold | ≥ 0 ns | not yet measured | | OpenROAD flow | | pending |
-| flow_route | 0 violations | not yet measured | | OpenROAD flow | | pending |
-| resolution (stretch) | ≤ 0.1 C a count | not yet measured | 125 C | model | | not run |
-| untrimmed_spread (stretch) | ±5 C at 3 sigma | -5.65 to +5.54 C | tt | schematic, ramp_pair extracted | CI db4cb12 | unmet |
-| trim_step_min (project) | ≥ 0.15 % | 0.1664 % | | schematic | CI db4cb12 | met |
-| trim_step_max (project) | ≤ 0.185 % | 0.1670 % | | schematic | CI db4cb12 | met |
-| mu_max (project) | ≤ 0.97 | 0.9600 | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI db4cb12 | met |
-| core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) | | schematic | CI db4cb12 | met |
-| core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI db4cb12 | met |
-| comparator_hysteresis (project) | ≤ 1 mV | 0.132 mV, worst of 50 samples a corner | | schematic | CI db4cb12 | met |
-| gain_error (ramp_pair) | 0 to 3.5 % | 2.32 % (1.34 % at tt, 0.08 % at ff_hot) | ss_cold | extracted layout | CI db4cb12 | met |
+| whole_typical | ±1 count | -0.037 count | tt | schematic, ramp_pair extracted | CI 3a0f739 | met |
+| whole | ±1 count | -0.037 count (+0.024 at ss_cold, -0.024 at ff_hot) | tt | schematic, ramp_pair extracted | CI 3a0f739 | met |
+| supply_current | ≤ 160 uA | 110.7 uA | tt, 27 C | schematic, ramp_pair extracted | CI 3a0f739 | met |
+| osc_frequency | ≤ 10 MHz | 1.311 MHz | ff_hot, -40 C | schematic, ramp_pair extracted | CI 3a0f739 | met |
+| reading_error | ±3.0 C | +0.53 C (nine points from -0.39 to +0.53 C) | ss_cold, -40 C | schematic, ramp_pair extracted | CI 3a0f739 | met |
+| trim_coverage | ±0.3 C | -0.25 C (24 samples from -0.25 to +0.23 C) | ff_hot, sample 5 | schematic, ramp_pair extracted | CI 3a0f739 | met |
+| vref_drift | ≤ 60 ppm/C | 20.0 ppm/C (9.0 at tt, 11.6 at ff_hot) | ss_cold | schematic | CI 3a0f739 | met |
+| startup | ≤ 20 us | 16.2 us (13.1 at tt, 10.3 at ss_cold) | ff_hot | schematic, ramp_pair extracted | CI 3a0f739 | met |
+| model_agreement | ±0.3 C | +0.129 C (nine points from +0.033 to +0.129 C) | ss_cold, -40 C | model against transistors, ramp_pair extracted | CI 3a0f739 | met |
+| logic_bench | 0 failures | 0 | | model and RTL in Icarus | CI 3a0f739 | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | CI 3a0f739 | met |
+| flow_clock | ≤ 50 ns | 50 ns | | OpenROAD flow | CI 3a0f739 | met |
+| flow_setup | ≥ 0 ns | +14.262 ns, 5% derate | slow | OpenROAD flow | CI 3a0f739 | met |
+| flow_hold | ≥ 0 ns | +0.066 ns, 5% derate | fast | OpenROAD flow | CI 3a0f739 | met |
+| flow_route | 0 violations | 0 | | OpenROAD flow | CI 3a0f739 | met |
+| resolution (stretch) | ≤ 0.1 C a count | 0.0513 C a count at every corner | 125 C | model | CI 3a0f739 | met |
+| untrimmed_spread (stretch) | ±5 C at 3 sigma | -5.65 to +5.54 C | tt | schematic, ramp_pair extracted | CI 3a0f739 | unmet |
+| trim_step_min (project) | ≥ 0.15 % | 0.1664 % | | schematic | CI 3a0f739 | met |
+| trim_step_max (project) | ≤ 0.185 % | 0.1670 % | | schematic | CI 3a0f739 | met |
+| mu_max (project) | ≤ 0.97 | 0.9600 | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI 3a0f739 | met |
+| core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) | | schematic | CI 3a0f739 | met |
+| core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI 3a0f739 | met |
+| comparator_hysteresis (project) | ≤ 1 mV | 0.132 mV, worst of 50 mismatch samples | | schematic | CI 3a0f739 | met |
+| gain_error (ramp_pair) | 0 to 3.5 % | 2.32 % (1.34 % at tt, 0.08 % at ff_hot) | ss_cold | extracted layout | CI 3a0f739 | met |
 
-The design resolution is A/8192 = 0.0525 C a count, from the constants of section 10. It is not
-the resolution row, which the model must measure.
+The design resolution is A/8192 = 0.0525 C a count, from the constants of section 10. The
+resolution row measures 0.0513 C a count on the model between 124 and 126 C.
 
 Mismatch left after the trim is not judged by a row. In the record "Reading spread after
 one trim" (`make spread`, tt, 16 fixed-seed samples, schematic with ramp_pair extracted)
@@ -124,11 +123,18 @@ typical part itself reads a few tenths of a degree off.
 | 125             | 990.75  | 1061.65 | 0.933220 | 7644.9 | 125.41      |
 
 The transfer curve (code and reading against temperature) and the error after trim
-against temperature are plotted by `make plots` from the model's transfer record, with
-one curve at each corner. That record and its make target are being built with the
-model, so both plots are not yet made. Until then, the reading error after trim stands
-as measured on the transistors by the reading_error row (section 4): from -0.39 to
-+0.53 C at -40, 27 and 125 C at the three corners.
+against temperature are shown below, with one curve at each corner. They come from the
+real-number model running full 13-bit conversions in 5 C steps (record "Model transfer
+curve", `make transfer`, plotted by `make plots`). At each corner the model's VPTAT, VREF
+and converter laws come from block runs at -40, 27 and 125 C (bandgap and trim
+schematic, ramp_pair extracted), fitted to second-order temperature laws, and the part is
+trimmed once on the model at 27 C. The worst error after trim is +0.54 C at tt, +0.65 C
+at ss_cold and +0.60 C at ff_hot, each at -40 C. On the transistors, the reading_error
+row (section 4) gives -0.39 to +0.53 C at -40, 27 and 125 C at the three corners.
+
+![Code and reading against temperature, model](plots/transfer.png)
+
+![Error after one trim at 27 C against temperature, model](plots/error.png)
 
 ## 6 Reference voltage
 
@@ -154,7 +160,7 @@ VREF enters the reading only through the ratio mu.
 
 The mean current from both supplies during conversion is 110.7 uA at tt and 27 C, against
 the specification's 160 uA (supply_current row, whole bench, test-mode conversions,
-schematic with ramp_pair extracted, CI db4cb12). It was not measured at the other corners
+schematic with ramp_pair extracted, CI 3a0f739). It was not measured at the other corners
 or temperatures.
 
 Bandgap and trim alone draw the VDDA currents below, from the VREF sweep of section 6
@@ -263,24 +269,19 @@ trimmed part may read up to about that much off at 27 C itself.
 
 ramp_pair, the two converters with their matched ramp capacitors and charge mirrors, is
 drawn by script from the PDK's parameterised cells. It measures 618 by 122 um and has no
-DRC error and an LVS match of its 218 devices (CI db4cb12). The four ramp capacitors
+DRC error and an LVS match of its 218 devices (CI 3a0f739). The four ramp capacitors
 form a common-centroid quad with dummies, the charge copies are interdigitated, and the
 two comparators are mirrored copies. Only ramp_pair is drawn. Bandgap and trim are
 simulated as schematics.
 
 ![ramp_pair layout](../layout/ramp_pair.png)
 
-## 12 Rows not met and parts not built
+## 12 Rows not met
 
-The following rows and parts are not met or not yet built, each with its reason.
+The following rows and items are not met, each with its reason.
 
 | Item | Status | Reason |
 |---|---|---|
-| model_agreement, resolution | not yet measured | the model's command bench, fed by block benches at each corner, is being built |
-| logic_bench, logic_reset | not yet measured | the self-checking bench around the model and the Icarus reset test are being built as benches |
-| flow_clock, flow_setup, flow_hold, flow_route | not yet measured | the OpenROAD flow script of pantherm_ctrl is being built |
 | untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.65 to +5.54 C at tt exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
-| transfer and error curves | not made | they need the model's transfer record |
-| CI time | over the aim | CI took 38.2 minutes against the 30 minute aim, because a comparator flip still takes about 280 time points and every larger step tried ends in a NaN iterate of the PSP103 models |
+| CI time | over the aim | CI took 62.9 minutes (CI 3a0f739) against the 30 minute aim. A comparator flip still takes about 280 time points and every larger step tried ends in a NaN iterate of the PSP103 models, and the model bench with its planted fault adds about 95 minutes of CPU |
 | ramp_pair layout | open | the cross-coupled comparator loads are single devices, not in common centroid, and the lock record found no lock, but its nearest run was 0.08 C from mu = 2/3, so a narrower lock range is not excluded |
-| planted faults in the model and the logic | not built | they follow the model and the logic bench |
