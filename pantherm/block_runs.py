@@ -6,8 +6,8 @@ from pathlib import Path
 
 from pantherm.model import fit_half_law
 from pantherm.periods import WaveformError, period_ratio, read_wrdata
-from pantherm.sim import (DISCARD, PERIODS, SimulationError, log_figures, run_ngspice,
-                          stop_block, stop_time)
+from pantherm.sim import (DISCARD, PERIODS, SimulationError, bias_guesses, log_figures,
+                          run_ngspice, stop_block, stop_time, trim_sources)
 
 # Thevenin resistance of each string as its converter sees it
 VPTAT_RESISTANCE = "73k"
@@ -21,19 +21,12 @@ VREF_RESISTANCE  = "39k"
 def _trim_pins(code):
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 32:
         raise ValueError(f"trim code {code!r} is not one of 0 to 31")
-    lines = []
-    for bit in range(4, -1, -1):
-        level = "vddd" if code >> bit & 1 else "0"
-        lines.append(f"vtrim{bit} trim{bit}_drive 0 {{{level}}}\n"
-                     f"rtrim{bit} trim{bit}_drive trim{bit} 1k\n"
-                     f"ctrim{bit} trim{bit} 0 5f")
-    return "\n".join(lines)
+    return trim_sources(code)
 
 
 def _bias(header, netlist, temp, vdd, vddd, code):
     """Supplies, bandgap and trim with the wire loads of the top level."""
-    e3_guess = 0.65 - 0.0018 * (temp - 27)
-    vptat_guess = 0.73 * (temp + 273.15) / 300.15
+    e3_guess, vptat_guess = bias_guesses(temp)
     return f""".include {header}
 .temp {temp}
 .param vdd={vdd}

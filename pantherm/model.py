@@ -8,7 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from pantherm.trim import FULL_SCALE
+from pantherm.trim import FULL_SCALE, reading_c
 
 ROOT    = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "pantherm_ctrl.sv",
@@ -145,7 +145,7 @@ def code_reading_c(code, design):
     """Temperature read from a 13-bit code."""
     if isinstance(code, bool) or not isinstance(code, int):
         raise ModelError(f"code {code!r} is not an integer")
-    return design.slope_c * code / FULL_SCALE + design.offset_c
+    return reading_c(code / FULL_SCALE, design)
 
 
 def resolution_c(low, high):

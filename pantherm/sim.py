@@ -73,18 +73,25 @@ def stop_time(temp, periods=PERIODS):
     return DISCARD + (periods + 1) * SLOW_PERIOD * 300.15 / (temp + 273.15)
 
 
+def bias_guesses(temp):
+    """Starting values of E3 and VPTAT for the DC solution at temp."""
+    return 0.65 - 0.0018 * (temp - 27), 0.73 * (temp + 273.15) / 300.15
+
+
+def trim_sources(code):
+    """Trim pins driven to the code through 1k, with 5 fF each."""
+    return "\n".join(
+        f"vtrim{bit} trim{bit}_drive 0 {{{'vddd' if code >> bit & 1 else '0'}}}\n"
+        f"rtrim{bit} trim{bit}_drive trim{bit} 1k\n"
+        f"ctrim{bit} trim{bit} 0 5f"
+        for bit in range(4, -1, -1))
+
+
 def period_deck(header, netlist, temp, vdd, vddd, code, data_file, periods=PERIODS):
     """Deck of the plan's period bench: op with run low, run raised at once."""
     if not 0 <= code < 32:
         raise ValueError(f"trim code {code} is not one of 0 to 31")
-    e3_guess = 0.65 - 0.0018 * (temp - 27)
-    vptat_guess = 0.73 * (temp + 273.15) / 300.15
-    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
-    trim_sources = "\n".join(
-        f"vtrim{4 - index} trim{4 - index}_drive 0 {{{'vddd' if bit else '0'}}}\n"
-        f"rtrim{4 - index} trim{4 - index}_drive trim{4 - index} 1k\n"
-        f"ctrim{4 - index} trim{4 - index} 0 5f"
-        for index, bit in enumerate(bits))
+    e3_guess, vptat_guess = bias_guesses(temp)
 
     return f"""pantherm period run, code {code}
 .include {header}
@@ -105,7 +112,7 @@ vdda vdda_source 0 {{vdd}}
 rdda vdda_source vdda 1
 vdddd vddd_source 0 {{vddd}}
 rdddd vddd_source vddd 1
-{trim_sources}
+{trim_sources(code)}
 vrun run_drive 0 pwl(0 0 1n 0 2n {{vddd}})
 rrun run_drive run 1k
 crun run 0 5f
