@@ -42,8 +42,8 @@ BINH   inp_high 0 V = v(cm_high) + v(diff)
 * ------------------------------------------------------------------------------
 * Comparators with the phase driver as their load
 * ------------------------------------------------------------------------------
-XCMPL  vdda 0 vbp vbpc inp_low  cm_low  out_low  comparator
-XCMPH  vdda 0 vbp vbpc inp_high cm_high out_high comparator
+XCMPL  vdda 0 vbp vbpc inp_low  cm_low  out_low  vdda comparator
+XCMPH  vdda 0 vbp vbpc inp_high cm_high out_high vdda comparator
 CWL    out_low  0 2f
 CWH    out_high 0 2f
 XDRVL  vdda 0 out_low  vdda phase_low  sa_low  sb_low  ra_low  rb_low

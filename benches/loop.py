@@ -61,7 +61,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vrun run 0 0
-xanalog vdda vddd 0 run trim4 trim3 trim2 trim1 trim0 osc_ptat osc_ref loopx loopy pantherm_analog_open
+xanalog vdda vddd 0 run 0 trim4 trim3 trim2 trim1 trim0 osc_ptat osc_ref loopx loopy pantherm_analog_open
 cptat osc_ptat 0 10f
 cref osc_ref 0 10f
 

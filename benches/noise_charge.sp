@@ -28,7 +28,7 @@ RT0   t0_src t0 1k
 * ------------------------------------------------------------------------------
 * Bandgap and trim, with the decoupling of ramp_pair
 * ------------------------------------------------------------------------------
-XBG   vdda 0 vbp vbpc e3 bandgap
+XBG   vdda vddd 0 0 vbp vbpc e3 bandgap
 XTRIM vdda vddd 0 vbp vbpc e3 vref vptat t4 t3 t2 t1 t0 trim
 XCREF vref  0 cap_cmim w=58u l=58u
 XCPT  vptat 0 cap_cmim w=58u l=58u

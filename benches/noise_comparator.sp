@@ -52,8 +52,8 @@ VDIFFR inp_ref baser dc 0 ac 1
 * ------------------------------------------------------------------------------
 * Comparators, each loaded by the first gates of its phase driver
 * ------------------------------------------------------------------------------
-XCMPP  vdda 0 vbp vbpc inp_ptat cm_ptat outp comparator
-XCMPR  vdda 0 vbp vbpc inp_ref  cm_ref  outr comparator
+XCMPP  vdda 0 vbp vbpc inp_ptat cm_ptat outp vdda comparator
+XCMPR  vdda 0 vbp vbpc inp_ref  cm_ref  outr vdda comparator
 CWP    outp 0 2f
 CWR    outr 0 2f
 XNANDP phbp outp vdda vdda 0 phase_nand2

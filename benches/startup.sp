@@ -34,7 +34,7 @@ CRUN  run     0 5f
 * ------------------------------------------------------------------------------
 * Macro and logic-input loads
 * ------------------------------------------------------------------------------
-XANA  vdda vddd 0 run t4 t3 t2 t1 t0 osc_ptat osc_ref pantherm_analog
+XANA  vdda vddd 0 run 0 t4 t3 t2 t1 t0 osc_ptat osc_ref pantherm_analog
 CPTAT osc_ptat 0 10f
 CREF  osc_ref  0 10f
 

@@ -25,7 +25,7 @@ RT0   t0_src t0 1k
 * ------------------------------------------------------------------------------
 * Bandgap and trim
 * ------------------------------------------------------------------------------
-XBG   vdda 0 vbp vbpc e3 bandgap
+XBG   vdda vddd 0 0 vbp vbpc e3 bandgap
 XTRIM vdda vddd 0 vbp vbpc e3 vref vptat t4 t3 t2 t1 t0 trim
 
 * ------------------------------------------------------------------------------

@@ -50,7 +50,7 @@ RFIRST first_src first 1k
 * ------------------------------------------------------------------------------
 * Analog macro
 * ------------------------------------------------------------------------------
-XANA   vdda vddd 0 run t4 t3 t2 t1 t0 osc_ptat osc_ref pantherm_analog
+XANA   vdda vddd 0 run pd t4 t3 t2 t1 t0 osc_ptat osc_ref pantherm_analog
 CRUN   run      0 10f
 CPTAT  osc_ptat 0 10f
 CREF   osc_ref  0 10f
@@ -58,8 +58,9 @@ CREF   osc_ref  0 10f
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
-* run drives the analog through a kit buffer
+* run and pd drive the analog through kit buffers
 XBRUN  run run_logic vddd 0 sg13g2_buf_1
+XBPD   pd  pd_logic  vddd 0 sg13g2_buf_1
 
 .model to_logic   adc_bridge in_low={vddd/2} in_high={vddd/2}
 * The logic outputs ramp over 1 ns into the kit buffer, which gives run its
@@ -73,9 +74,9 @@ XBRUN  run run_logic vddd 0 sg13g2_buf_1
 AIN    [clk rst_n start test_mode osc_ptat osc_ref]
 +      [d_clk d_rst_n d_start d_test_mode d_osc_ptat d_osc_ref] to_logic
 ACTRL  [d_clk d_rst_n d_start d_test_mode d_osc_ptat d_osc_ref]
-+      [d_run d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++      [d_run d_pd d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 +       d_done d_busy d_osc_ptat_o d_osc_ref_o d_gate] ctrl
-AOUT   [d_run d_done d_gate] [run_logic done gate] from_logic
+AOUT   [d_run d_pd d_done d_gate] [run_logic pd_logic done gate] from_logic
 ACODE  [d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 +      [c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] code_bit
 

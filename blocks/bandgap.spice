@@ -2,7 +2,7 @@
 * bandgap.spice    self-biased PTAT core with start-up
 * ==============================================================================
 
-.subckt bandgap VDDA VSS VBP VBPC E3
+.subckt bandgap VDDA VDDD VSS PD VBP VBPC E3
 
 * ------------------------------------------------------------------------------
 * PMOS mirror and cascodes

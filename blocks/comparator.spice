@@ -2,7 +2,7 @@
 * comparator.spice    two-stage ramp comparator, push-pull output
 * ==============================================================================
 
-.subckt comparator VDDA VSS VBP VBPC INP INN OUT
+.subckt comparator VDDA VSS VBP VBPC INP INN OUT EN
 
 * ------------------------------------------------------------------------------
 * Tail, seven PTAT copies (17.5 uA)

@@ -51,7 +51,7 @@ XDPP  VIN    SEL1   VIN   VDDA sg13_hv_pmos w=0.3u l=0.45u
 * ------------------------------------------------------------------------------
 * Comparator and phase driver
 * ------------------------------------------------------------------------------
-XCMP  VDDA VSS VBP VBPC INP INN CMP comparator
+XCMP  VDDA VSS VBP VBPC INP INN CMP RUNH comparator
 XDRV  VDDA VSS CMP RUNH PHASE STEERA STEERB RESETA RESETB SEL0 SEL0B SEL1 SEL1B
 +     phase_driver
 

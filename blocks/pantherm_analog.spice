@@ -3,12 +3,12 @@
 * ==============================================================================
 * The leaf blocks come from the cell files, so this file holds no .include.
 
-.subckt pantherm_analog VDDA VDDD VSS RUN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OSC_PTAT OSC_REF
+.subckt pantherm_analog VDDA VDDD VSS RUN PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OSC_PTAT OSC_REF
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-XBG   VDDA VSS VBP VBPC E3 bandgap
+XBG   VDDA VDDD VSS PD VBP VBPC E3 bandgap
 XTRIM VDDA VDDD VSS VBP VBPC E3 VREF VPTAT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim
 XRAMP VDDA VDDD VSS VBP VBPC VPTAT VREF RUN OSC_PTAT OSC_REF ramp_pair
 

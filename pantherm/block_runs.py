@@ -45,7 +45,7 @@ rdddd vddd_source vddd 1
 {_trim_pins(code)}
 
 * bandgap and trim, wire loads of pantherm_analog
-xbandgap vdda 0 vbp vbpc e3 bandgap
+xbandgap vdda vddd 0 0 vbp vbpc e3 bandgap
 xtrim vdda vddd 0 vbp vbpc e3 string_vref string_vptat trim4 trim3 trim2 trim1 trim0 trim
 cwire1 vbp 0 30f
 cwire2 vbpc 0 30f

@@ -116,7 +116,7 @@ rdddd vddd_source vddd 1
 vrun run_drive 0 pwl(0 0 1n 0 2n {{vddd}})
 rrun run_drive run 1k
 crun run 0 5f
-xanalog vdda vddd 0 run trim4 trim3 trim2 trim1 trim0 osc_ptat osc_ref pantherm_analog
+xanalog vdda vddd 0 run 0 trim4 trim3 trim2 trim1 trim0 osc_ptat osc_ref pantherm_analog
 
 * stdcell-sized loads on the oscillator outputs
 cptat osc_ptat 0 5f

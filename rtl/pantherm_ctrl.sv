@@ -12,6 +12,7 @@ module pantherm_ctrl (
     input  logic        osc_ptat,
     input  logic        osc_ref,
     output logic        run,
+    output logic        pd,
     output logic [12:0] code,
     output logic        done,
     output logic        busy,
@@ -23,14 +24,21 @@ module pantherm_ctrl (
     localparam logic [12:0] LAST_TEST  = 13'd63;
     localparam logic [12:0] FULL_SCALE = 13'd8191;
 
+    // The bandgap restarts from power-down within 20 us, so run waits 512 clk
+    // periods (25.6 us at 20 MHz) after pd falls.
+    localparam int          WAKE       = 512;
+    localparam logic  [8:0] WAKE_LAST  = 9'(WAKE - 1);
+
     typedef enum logic [1:0] {
         IDLE,
+        WAKE_UP,
         CONVERT,
         RELEASE
     } state_t;
 
     // clk domain
     state_t      state;
+    logic  [8:0] wake_count;
     logic  [1:0] clk_reset_sync;
     logic        clk_rst_n;
     logic  [1:0] finished_sync;
@@ -77,23 +85,36 @@ module pantherm_ctrl (
 
     assign finished_clk = finished_sync[1];
 
-    // Conversion sequence. The flag is awaited low again after run falls, so
-    // the oscillator domains are back in reset before a new start is taken.
+    // Conversion sequence. The analog is powered down in idle and after reset;
+    // pd falls with a start and rises again with done. The flag is awaited low
+    // again after run falls, so the oscillator domains are back in reset
+    // before a new start is taken.
     always_ff @(posedge clk or negedge clk_rst_n) begin
         if (!clk_rst_n) begin
-            state <= IDLE;
-            run   <= 1'b0;
-            busy  <= 1'b0;
-            done  <= 1'b0;
-            code  <= 13'd0;
+            state      <= IDLE;
+            wake_count <= 9'd0;
+            run        <= 1'b0;
+            pd         <= 1'b1;
+            busy       <= 1'b0;
+            done       <= 1'b0;
+            code       <= 13'd0;
         end else begin
             case (state)
                 IDLE: begin
                     if (start) begin
+                        state      <= WAKE_UP;
+                        wake_count <= 9'd0;
+                        pd         <= 1'b0;
+                        busy       <= 1'b1;
+                        done       <= 1'b0;
+                    end
+                end
+
+                WAKE_UP: begin
+                    wake_count <= wake_count + 9'd1;
+                    if (wake_count == WAKE_LAST) begin
                         state <= CONVERT;
                         run   <= 1'b1;
-                        busy  <= 1'b1;
-                        done  <= 1'b0;
                     end
                 end
 
@@ -108,6 +129,7 @@ module pantherm_ctrl (
                 RELEASE: begin
                     if (!finished_clk) begin
                         state <= IDLE;
+                        pd    <= 1'b1;
                         busy  <= 1'b0;
                         done  <= 1'b1;
                     end
@@ -116,6 +138,7 @@ module pantherm_ctrl (
                 default: begin
                     state <= IDLE;
                     run   <= 1'b0;
+                    pd    <= 1'b1;
                     busy  <= 1'b0;
                 end
             endcase

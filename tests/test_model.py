@@ -206,7 +206,7 @@ def test_ramp_deck_inputs():
     assert re.search(r"^vinput_ref input_ref_source 0 1\.05", deck, re.M)
     assert re.search(r"^rinput_ptat input_ptat_source vptat 73k$", deck, re.M)
     assert re.search(r"^rinput_ref input_ref_source vref 39k$", deck, re.M)
-    assert "xbandgap vdda 0 vbp vbpc e3 bandgap" in deck
+    assert "xbandgap vdda vddd 0 0 vbp vbpc e3 bandgap" in deck
     assert re.search(r"^xramp vdda vddd 0 vbp vbpc vptat vref run ", deck, re.M)
     assert ".temp 125" in deck and ".param vdd=3.6" in deck and ".param vddd=1.32" in deck
 

@@ -7,7 +7,7 @@
 * and tau_high apply. Each edge of the hysteresis element is a 0.33 mV band of
 * input, centred exactly on its trip point.
 
-.subckt comparator VDDA VSS VBP VBPC INP INN OUT
+.subckt comparator VDDA VSS VBP VBPC INP INN OUT EN
 + hyst_low=2m hyst_high=1m tau_low=2n tau_high=3n
 
 .model band_low  hyst in_low=-0.165m in_high=0.165m hyst={hyst_low}
