@@ -6,7 +6,11 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build/rtl
 
-CTRL_SOURCES := rtl/pantherm_ctrl.sv
+# The clk domain's clock gate is the kit cell sg13g2_lgcp_1, which every
+# Icarus build takes from the kit's own Verilog model.
+CELL_MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+CTRL_SOURCES := rtl/pantherm_ctrl.sv $(CELL_MODELS)
 COSIM_TOP    := rtl/pantherm_ctrl_cosim.sv
 TESTBENCH    := tb/pantherm_ctrl_tb.sv
 MODEL_TOP    := model/pantherm_model.sv tb/pantherm_model_top.sv

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -15,6 +16,9 @@ SOURCES = [ROOT / "rtl" / "pantherm_ctrl.sv",
            ROOT / "model" / "pantherm_model.sv",
            ROOT / "tb" / "pantherm_model_top.sv"]
 TOP     = "pantherm_model_top"
+
+# kit models of the standard cells that pantherm_ctrl instantiates
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 
 # plusargs of pantherm_model, in the order written
 FIGURES = ("vptat", "vref", "a_ptat", "b_ptat", "a_ref", "b_ref")
@@ -98,6 +102,19 @@ def plusargs(figures, temp_c, trim_code, step, ref_temp_c=None):
     return [f"+{name}={value:.9e}" for name, value in values.items()] + [f"+trim_code={trim_code}"]
 
 
+def cell_models():
+    """Paths of the kit's Verilog models of the standard cells."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise ModelError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(kit) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    paths = [folder / name for name in CELL_MODELS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ModelError(f"kit cell models missing: {', '.join(missing)}")
+    return paths
+
+
 def compile_model(folder):
     """Icarus image of the host top, written into folder."""
     if shutil.which("iverilog") is None:
@@ -105,7 +122,7 @@ def compile_model(folder):
     image = Path(folder) / "pantherm_model_top.vvp"
     image.parent.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image)]
-                            + [str(source) for source in SOURCES],
+                            + [str(source) for source in SOURCES + cell_models()],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")

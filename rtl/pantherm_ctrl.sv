@@ -37,6 +37,10 @@ module pantherm_ctrl (
     } state_t;
 
     // clk domain
+    logic        sync_enable;
+    logic        sync_clk;
+    logic        sequence_enable;
+    logic        sequence_clk;
     state_t      state;
     logic  [8:0] wake_count;
     logic  [1:0] clk_reset_sync;
@@ -69,8 +73,30 @@ module pantherm_ctrl (
     // Clock domain: clk
     // -------------------------------------------------------------------------
 
+    // Each gate is open only on the edges where its flops can change, so the
+    // flops act exactly as on the free clock. The synchronisers are clocked
+    // through the reset release and while the VREF domain can raise or drop
+    // its flag. The sequence is clocked through the wake-up wait and on the
+    // edges that step it. A start in idle opens its gate for the edge that
+    // takes it, because start is set up to that edge like any other input.
+    assign sync_enable     = !clk_rst_n || state == CONVERT || state == RELEASE;
+    assign sequence_enable = (state == IDLE && start) || state == WAKE_UP
+                          || (state == CONVERT && finished_clk) || (state == RELEASE && !finished_clk);
+
+    sg13g2_lgcp_1 sync_gate (
+        .GCLK (sync_clk),
+        .CLK  (clk),
+        .GATE (sync_enable)
+    );
+
+    sg13g2_lgcp_1 sequence_gate (
+        .GCLK (sequence_clk),
+        .CLK  (clk),
+        .GATE (sequence_enable)
+    );
+
     // reset release
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sync_clk or negedge rst_n) begin
         if (!rst_n) clk_reset_sync <= 2'b00;
         else        clk_reset_sync <= {clk_reset_sync[0], 1'b1};
     end
@@ -78,7 +104,7 @@ module pantherm_ctrl (
     assign clk_rst_n = clk_reset_sync[1];
 
     // finished flag from the VREF domain
-    always_ff @(posedge clk or negedge clk_rst_n) begin
+    always_ff @(posedge sync_clk or negedge clk_rst_n) begin
         if (!clk_rst_n) finished_sync <= 2'b00;
         else            finished_sync <= {finished_sync[0], finished_ref};
     end
@@ -89,7 +115,7 @@ module pantherm_ctrl (
     // pd falls with a start and rises again with done. The flag is awaited low
     // again after run falls, so the oscillator domains are back in reset
     // before a new start is taken.
-    always_ff @(posedge clk or negedge clk_rst_n) begin
+    always_ff @(posedge sequence_clk or negedge clk_rst_n) begin
         if (!clk_rst_n) begin
             state      <= IDLE;
             wake_count <= 9'd0;

@@ -10,6 +10,7 @@ module pantherm_ctrl_tb;
     localparam int  FULL_COUNT = 8192;
     localparam int  TEST_COUNT = 64;
     localparam int  FULL_SCALE = 8191;
+    localparam int  WAKE       = 512;
 
     logic        clk       = 1'b0;
     logic        rst_n;
@@ -18,6 +19,7 @@ module pantherm_ctrl_tb;
     logic        osc_ptat  = 1'b0;
     logic        osc_ref   = 1'b0;
     logic        run;
+    logic        pd;
     logic [12:0] code;
     logic        done;
     logic        busy;
@@ -39,6 +41,7 @@ module pantherm_ctrl_tb;
         .osc_ptat   (osc_ptat),
         .osc_ref    (osc_ref),
         .run        (run),
+        .pd         (pd),
         .code       (code),
         .done       (done),
         .busy       (busy),
@@ -99,7 +102,7 @@ module pantherm_ctrl_tb;
     // Icarus reports every concatenation as unknown to $isunknown, so the
     // reduction is used instead.
     function automatic bit outputs_unknown();
-        return (^{run, code, done, busy, osc_ptat_o, osc_ref_o}) === 1'bx;
+        return (^{run, pd, code, done, busy, osc_ptat_o, osc_ref_o}) === 1'bx;
     endfunction
 
     task automatic check(input bit condition, input string what);
@@ -119,9 +122,27 @@ module pantherm_ctrl_tb;
                 fail("done and busy both high");
             if (done && done_before && code !== code_before)
                 fail($sformatf("code moved from %0d to %0d while done was high", code_before, code));
+            if (pd !== !busy)
+                fail($sformatf("pd %b with busy %b", pd, busy));
         end
         done_before <= done;
         code_before <= code;
+    end
+
+    // power-down against run
+    int wake_clocks = 0;
+
+    always @(posedge clk) wake_clocks++;
+    always @(negedge pd) wake_clocks = 0;
+
+    always @(posedge run) begin
+        if (reset_seen && wake_clocks != WAKE)
+            fail($sformatf("run rose %0d clocks after pd fell, %0d expected", wake_clocks, WAKE));
+    end
+
+    always @(pd or run) begin
+        #0.01;
+        if (reset_seen && pd === 1'b1 && run === 1'b1) fail("pd high while run is high");
     end
 
     // test outputs follow the oscillators in test mode only
@@ -144,12 +165,12 @@ module pantherm_ctrl_tb;
         rst_n = 1'b0;
         #1;
         check(!outputs_unknown(), "unknown output in reset");
-        check(!run && !busy && !done && code == 13'd0, "outputs not cleared by reset");
+        check(!run && pd && !busy && !done && code == 13'd0, "outputs not cleared by reset");
         reset_seen = 1'b1;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
-        check(!run && !busy && !done, "not idle after reset");
+        check(!run && pd && !busy && !done, "not idle after reset");
     endtask
 
     // start high for the next rising clock edge
@@ -163,7 +184,7 @@ module pantherm_ctrl_tb;
     task automatic wait_done(output bit finished);
         int cycles;
         int limit;
-        limit = int'((test_mode ? TEST_COUNT + 20 : FULL_COUNT + 20) * ptat_period / CLK_PERIOD) + 200;
+        limit = int'((test_mode ? TEST_COUNT + 20 : FULL_COUNT + 20) * ptat_period / CLK_PERIOD) + WAKE + 200;
         cycles = 0;
         while (!done && cycles < limit) begin
             @(posedge clk);
@@ -196,10 +217,10 @@ module pantherm_ctrl_tb;
         ref_period  = reference;
         @(negedge clk);
         pulse_start();
-        check(busy && !done && run, $sformatf("%s: start not accepted", label));
+        check(busy && !done && !pd && !run, $sformatf("%s: start not accepted", label));
         wait_done(finished);
         if (finished) begin
-            check(!busy && !run, $sformatf("%s: busy or run still high with done", label));
+            check(!busy && !run && pd, $sformatf("%s: busy, run or pd wrong with done", label));
             check_code(label);
         end
     endtask
@@ -242,7 +263,7 @@ module pantherm_ctrl_tb;
         @(posedge clk);
         #1;
         start = 1'b0;
-        check(!done && busy && run, "start on the first clock after done not accepted");
+        check(!done && busy && !pd && !run, "start on the first clock after done not accepted");
         wait_done(finished);
         if (finished) begin
             check(code != old_code, "old code read as new after a start on the first clock after done");
@@ -285,12 +306,27 @@ module pantherm_ctrl_tb;
         check(busy && run, "conversion not running before the reset");
         rst_n = 1'b0;
         #1;
-        check(!run && !busy && !done && code == 13'd0, "reset in mid-conversion did not return to idle");
+        check(!run && pd && !busy && !done && code == 13'd0, "reset in mid-conversion did not return to idle");
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
-        check(!run && !busy && !done, "not idle after a reset in mid-conversion");
+        check(!run && pd && !busy && !done, "not idle after a reset in mid-conversion");
         convert(1010.0, 1210.0, "after reset");
+
+        // reset in the wake-up wait, off the clock edge
+        @(negedge clk);
+        pulse_start();
+        repeat (300) @(negedge clk);
+        check(busy && !pd && !run, "not waiting before the reset");
+        #7;
+        rst_n = 1'b0;
+        #1;
+        check(!run && pd && !busy && !done && code == 13'd0, "reset in the wake-up wait did not return to idle");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (WAKE + 20) @(negedge clk);
+        check(!run && pd && !busy && !done, "the wait went on after a reset in the wake-up wait");
+        convert(1010.0, 1210.0, "after reset in the wait");
 
         // full count, test outputs held low
         test_mode = 1'b0;

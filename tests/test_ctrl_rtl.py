@@ -9,8 +9,17 @@ from pathlib import Path
 
 import pytest
 
+from pantherm.model import ModelError, cell_models
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "pantherm_ctrl.sv", ROOT / "tb" / "pantherm_ctrl_tb.sv"]
+
+
+def kit_models():
+    try:
+        return cell_models()
+    except ModelError as error:
+        pytest.fail(str(error))
 
 
 def tool(name):
@@ -23,7 +32,7 @@ def tool(name):
 def test_testbench_passes(tmp_path):
     compiled = tmp_path / "pantherm_ctrl_tb.vvp"
     build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-s", "pantherm_ctrl_tb", "-o", str(compiled), *map(str, SOURCES)],
+        [tool("iverilog"), "-g2012", "-s", "pantherm_ctrl_tb", "-o", str(compiled), *map(str, SOURCES + kit_models())],
         capture_output=True, text=True, cwd=tmp_path,
     )
     assert build.returncode == 0, build.stdout + build.stderr
@@ -44,7 +53,7 @@ def test_cosim_top_compiles(tmp_path):
     sources = [ROOT / "rtl" / "pantherm_ctrl.sv", ROOT / "rtl" / "pantherm_ctrl_cosim.sv"]
     compiled = tmp_path / "pantherm_ctrl_cosim.vvp"
     build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-s", "pantherm_ctrl_cosim", "-o", str(compiled), *map(str, sources)],
+        [tool("iverilog"), "-g2012", "-s", "pantherm_ctrl_cosim", "-o", str(compiled), *map(str, sources + kit_models())],
         capture_output=True, text=True, cwd=tmp_path,
     )
     assert build.returncode == 0, build.stdout + build.stderr
