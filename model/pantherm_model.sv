@@ -6,6 +6,7 @@
 
 module pantherm_model (
     input  logic run,
+    input  logic pd,
     output logic osc_ptat,
     output logic osc_ref
 );
@@ -131,23 +132,55 @@ module pantherm_model (
     end
 
     // -------------------------------------------------------------------------
+    // Power-down
+    // -------------------------------------------------------------------------
+
+    // The bandgap needs 20 us from pd falling to settle, so every run that
+    // rises sooner, or while pd is still high, is counted and reported.
+    localparam real WAKE_TIME = 20.0e3;  // ns
+
+    realtime pd_fell    = 0.0;
+    bit      pd_low     = 1'b0;
+    int      early_runs = 0;
+
+    always @(pd) begin
+        if (pd === 1'b0 && !pd_low) pd_fell = $realtime;
+        pd_low = (pd === 1'b0);
+    end
+
+    always @(posedge run) begin
+        if (run === 1'b1 && (!pd_low || $realtime - pd_fell < WAKE_TIME)) begin
+            early_runs++;
+            if (pd_low)
+                $display("model ERROR at %0.1f ns: run rose %0.3f us after pd fell, %0.1f us needed",
+                         $realtime, ($realtime - pd_fell) / 1e3, WAKE_TIME / 1e3);
+            else
+                $display("model ERROR at %0.1f ns: run rose while pd was high", $realtime);
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Oscillators
     // -------------------------------------------------------------------------
 
-    // Both ramps start from ground when run rises, and both clocks stop low
-    // as soon as run falls.
+    // Both ramps start from ground when run rises with pd low, and both clocks
+    // stop low as soon as run falls or pd rises.
+    logic active;
+
+    assign active = (run === 1'b1) && (pd === 1'b0);
+
     initial osc_ptat = 1'b0;
     initial osc_ref  = 1'b0;
 
-    always @(posedge run) begin : ptat_ramp
+    always @(posedge active) begin : ptat_ramp
         forever #(half_ptat * 1e9) osc_ptat = ~osc_ptat;
     end
 
-    always @(posedge run) begin : ref_ramp
+    always @(posedge active) begin : ref_ramp
         forever #(half_ref * 1e9) osc_ref = ~osc_ref;
     end
 
-    always @(negedge run) begin
+    always @(negedge active) begin
         disable ptat_ramp;
         disable ref_ramp;
         osc_ptat = 1'b0;

@@ -7,7 +7,8 @@
 module pantherm_model_top;
 
     localparam real CLK_PERIOD = 50.0;
-    // 8196 periods of the slowest PTAT clock allowed (1.5 us), with margin
+    // the wake-up wait and 8196 periods of the slowest PTAT clock allowed
+    // (1.5 us), with margin
     localparam real TIME_LIMIT = 15.0e6;
 
     logic        clk       = 1'b0;
@@ -17,6 +18,7 @@ module pantherm_model_top;
     logic        osc_ptat;
     logic        osc_ref;
     logic        run;
+    logic        pd;
     logic [12:0] code;
     logic        done;
     logic        busy;
@@ -25,6 +27,7 @@ module pantherm_model_top;
 
     pantherm_model model (
         .run      (run),
+        .pd       (pd),
         .osc_ptat (osc_ptat),
         .osc_ref  (osc_ref)
     );
@@ -37,6 +40,7 @@ module pantherm_model_top;
         .osc_ptat   (osc_ptat),
         .osc_ref    (osc_ref),
         .run        (run),
+        .pd         (pd),
         .code       (code),
         .done       (done),
         .busy       (busy),
@@ -62,9 +66,11 @@ module pantherm_model_top;
         @(posedge clk);
         start <= 1'b0;
 
+        // The conversion starts once the wake-up wait has ended.
         wait (done === 1'b1);
         @(posedge clk);
         if ($isunknown(code)) $fatal(1, "code is unknown at done");
+        if (model.early_runs != 0) $fatal(1, "run rose before the wake-up had ended");
         $display("half_ptat = %.6e", model.half_ptat);
         $display("half_ref = %.6e", model.half_ref);
         $display("code = %0d", code);

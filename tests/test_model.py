@@ -4,19 +4,22 @@
 
 import math
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 import pantherm.block_runs as block_runs
 from pantherm.block_runs import measure_strings, ramp_deck, string_deck
-from pantherm.model import (ModelError, code_reading_c, compile_model, fit_half_law,
-                            fit_temperature, plusargs, read_code, resolution_c, run_model,
-                            worst_error)
+from pantherm.model import (ModelError, cell_models, code_reading_c, compile_model,
+                            fit_half_law, fit_temperature, plusargs, read_code, resolution_c,
+                            run_model, worst_error)
 from pantherm.sim import SimulationError
 from pantherm.trim import Design
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 DESIGN = Design(mu_target=0.7, step=0.0016584, delay_share=0.03, slope_c=430.0, offset_c=-276.0)
 
@@ -194,6 +197,61 @@ def test_conversion_bad_code(image):
                  if not argument.startswith("+trim_code")] + ["+trim_code=40"]
     with pytest.raises(ModelError):
         run_model(image, arguments)
+
+
+# ------------------------------------------------------------------------------
+# Wake-up flag of the model
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def wake_figures(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed to run the model's wake-up test")
+    image = tmp_path_factory.mktemp("wake") / "pantherm_model_wake_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "pantherm_model_wake_tb", "-o", str(image),
+                            str(ROOT / "model" / "pantherm_model.sv"),
+                            str(ROOT / "tb" / "pantherm_model_wake_tb.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {name: int(value) for name, value in re.findall(r"(?m)^(\w+) = (\d+)$", run.stdout)}
+
+
+def test_run_before_wake_is_flagged(wake_figures):
+    # 19 us after pd fell is early, 21 us is not
+    assert wake_figures["early_flags"] == 1
+    assert wake_figures["late_flags"] == 0
+
+
+def test_run_with_pd_high_is_flagged(wake_figures):
+    assert wake_figures["pd_high_flags"] == 1
+
+
+def test_clocks_stop_with_pd(wake_figures):
+    # 10 us of run gives about 10 PTAT and 7 VREF edges at the default figures
+    assert 15 <= wake_figures["early_edges"] <= 19
+    assert 15 <= wake_figures["late_edges"] <= 19
+    assert wake_figures["pd_high_edges"] == 0
+    assert wake_figures["pd_rise_edges"] == 0 and wake_figures["pd_rise_low"] == 1
+
+
+def test_early_run_fails_the_model_run(tmp_path):
+    # A host top whose wake-up wait is cut to 100 clocks must not give a code.
+    source = (ROOT / "rtl" / "pantherm_ctrl.sv").read_text()
+    short = source.replace("9'(WAKE - 1)", "9'd100")
+    assert short != source
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pantherm_ctrl.sv").write_text(short)
+    sources = [tmp_path / "rtl" / "pantherm_ctrl.sv", ROOT / "model" / "pantherm_model.sv",
+               ROOT / "tb" / "pantherm_model_top.sv"]
+    image = tmp_path / "top.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "pantherm_model_top", "-o", str(image)]
+                           + [str(path) for path in sources + cell_models()],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    with pytest.raises(ModelError, match="run rose"):
+        run_model(image, plusargs(FIGURES, 27, 16, 0.0))
 
 
 # ------------------------------------------------------------------------------
