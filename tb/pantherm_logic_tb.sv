@@ -10,6 +10,7 @@ module pantherm_logic_tb;
     localparam int  FULL_COUNT = 8192;
     localparam int  TEST_COUNT = 64;
     localparam int  FULL_SCALE = 8191;
+    localparam int  WAKE       = 512;
 
     logic        clk       = 1'b0;
     logic        rst_n     = 1'bx;
@@ -18,6 +19,7 @@ module pantherm_logic_tb;
     logic        osc_ptat;
     logic        osc_ref;
     logic        run;
+    logic        pd;
     logic [12:0] code;
     logic        done;
     logic        busy;
@@ -32,6 +34,7 @@ module pantherm_logic_tb;
 
     pantherm_model model (
         .run      (run),
+        .pd       (pd),
         .osc_ptat (osc_ptat),
         .osc_ref  (osc_ref)
     );
@@ -44,6 +47,7 @@ module pantherm_logic_tb;
         .osc_ptat   (osc_ptat),
         .osc_ref    (osc_ref),
         .run        (run),
+        .pd         (pd),
         .code       (code),
         .done       (done),
         .busy       (busy),
@@ -68,7 +72,7 @@ module pantherm_logic_tb;
     // Icarus reports every concatenation as unknown to $isunknown, so the
     // reduction is used instead.
     function automatic bit outputs_unknown();
-        return (^{run, code, done, busy, osc_ptat_o, osc_ref_o}) === 1'bx;
+        return (^{run, pd, code, done, busy, osc_ptat_o, osc_ref_o}) === 1'bx;
     endfunction
 
     function automatic real mu();
@@ -85,10 +89,41 @@ module pantherm_logic_tb;
             if (done && busy) check(1'b0, "done and busy both high");
             if (done && done_before && code !== code_before)
                 check(1'b0, $sformatf("code moved from %0d to %0d while done was high", code_before, code));
+            if (pd !== !busy) check(1'b0, $sformatf("pd %b with busy %b", pd, busy));
         end
         done_before <= done;
         code_before <= code;
     end
+
+    // power-down against run
+    int wake_clocks = 0;
+    int wake_ups    = 0;
+
+    always @(posedge clk) wake_clocks++;
+    always @(negedge pd) wake_clocks = 0;
+
+    always @(posedge run) begin
+        wake_ups++;
+        if (monitoring)
+            check(wake_clocks == WAKE, $sformatf("run rose %0d clocks after pd fell, %0d expected", wake_clocks, WAKE));
+    end
+
+    always @(pd or run) begin
+        #0.01;
+        if (monitoring && pd === 1'b1 && run === 1'b1) check(1'b0, "pd high while run is high");
+    end
+
+    always @(posedge done) begin
+        #0.01;
+        if (monitoring) check(pd === 1'b1, "pd not high with done");
+    end
+
+    // gated clocks of the clk domain
+    int sync_edges     = 0;
+    int sequence_edges = 0;
+
+    always @(posedge dut.sync_clk)     sync_edges++;
+    always @(posedge dut.sequence_clk) sequence_edges++;
 
     // test outputs
     int ptat_out_edges = 0;
@@ -112,7 +147,17 @@ module pantherm_logic_tb;
     // -------------------------------------------------------------------------
 
     task automatic check_idle(input string label);
-        check(!run && !busy && !done && code == 13'd0, $sformatf("%s: outputs not cleared", label));
+        check(!run && pd && !busy && !done && code == 13'd0, $sformatf("%s: outputs not cleared", label));
+    endtask
+
+    // no edge on either gated clock while idle
+    task automatic check_gates_closed(input string label);
+        sync_edges     = 0;
+        sequence_edges = 0;
+        repeat (50) @(negedge clk);
+        check(sync_edges == 0 && sequence_edges == 0,
+              $sformatf("%s: %0d and %0d gated clock edges in idle", label, sync_edges, sequence_edges));
+        check(!run && pd && !busy, $sformatf("%s: not idle", label));
     endtask
 
     // every flop of the oscillator domains back in reset
@@ -131,14 +176,14 @@ module pantherm_logic_tb;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
-        check(!run && !busy && !done, $sformatf("%s: not idle after reset", label));
+        check(!run && pd && !busy && !done, $sformatf("%s: not idle after reset", label));
     endtask
 
     // clock cycles that a conversion may take, with margin
     function automatic int conversion_cycles();
         real periods;
         periods = (test_mode ? TEST_COUNT : FULL_COUNT) + 20;
-        return int'(periods * 2.0 * model.half_ptat * 1e9 / CLK_PERIOD) + 200;
+        return int'(periods * 2.0 * model.half_ptat * 1e9 / CLK_PERIOD) + WAKE + 200;
     endfunction
 
     task automatic wait_done(input string label, output bit finished);
@@ -163,11 +208,11 @@ module pantherm_logic_tb;
         if (expected >= FULL_SCALE + 1) begin
             saturated++;
             check(code == FULL_SCALE, $sformatf("%s: code %0d, saturation at %0d expected", label, code, FULL_SCALE));
-            $display("%-26s code %4d  expected %9.3f (saturated)", label, code, expected);
+            $display("%-30s code %4d  expected %9.3f (saturated)", label, code, expected);
         end else begin
             error = code - expected;
             check(error >= -1.0 && error <= 1.0, $sformatf("%s: code %0d against %0.3f", label, code, expected));
-            $display("%-26s code %4d  expected %9.3f  error %+6.3f", label, code, expected, error);
+            $display("%-30s code %4d  expected %9.3f  error %+6.3f", label, code, expected, error);
         end
     endtask
 
@@ -183,10 +228,10 @@ module pantherm_logic_tb;
         bit finished;
         @(negedge clk);
         pulse_start();
-        check(busy && run && !done, $sformatf("%s: start not accepted", label));
+        check(busy && !pd && !run && !done, $sformatf("%s: start not accepted", label));
         wait_done(label, finished);
         if (finished) begin
-            check(!busy && !run, $sformatf("%s: busy or run high with done", label));
+            check(!busy && !run && pd, $sformatf("%s: busy, run or pd wrong with done", label));
             check_code(label);
         end
     endtask
@@ -212,6 +257,7 @@ module pantherm_logic_tb;
         check_oscillator_domains("power-up reset");
         monitoring = 1'b1;
         release_reset("power-up reset");
+        check_gates_closed("power-up reset");
 
         // test mode, oscillators on the pins
         test_mode = 1'b1;
@@ -232,18 +278,38 @@ module pantherm_logic_tb;
         @(posedge clk);
         #1;
         start = 1'b0;
-        check(busy && run && !done, "start on the first clock after done not accepted");
+        check(busy && !pd && !run && !done, "start on the first clock after done not accepted");
 
-        // start while busy is ignored
+        // start while busy is ignored, in the wake-up wait and in the count
+        repeat (200) @(negedge clk);
+        pulse_start();
+        check(busy && !pd && !run, "start in the wake-up wait disturbed it");
         repeat (2000) @(negedge clk);
         pulse_start();
         check(busy && run, "start while busy disturbed the conversion");
         wait_done("full, back to back", finished);
         if (finished) check_code("full, back to back");
         repeat (100) @(negedge clk);
-        check(!busy && !run && done, "start while busy was kept and run later");
+        check(!busy && !run && pd && done, "start while busy was kept and run later");
         check(ptat_out_edges == 0 && ref_out_edges == 0,
               $sformatf("full mode: %0d and %0d edges on the oscillator pins", ptat_out_edges, ref_out_edges));
+        check_gates_closed("after a conversion");
+
+        // rst_n in the wake-up wait, off the clock edge
+        @(negedge clk);
+        pulse_start();
+        repeat (300) @(negedge clk);
+        check(busy && !pd && !run, "not waiting before the reset");
+        #13;
+        rst_n = 1'b0;
+        #1;
+        check_idle("reset in the wake-up wait");
+        check_oscillator_domains("reset in the wake-up wait");
+        release_reset("reset in the wake-up wait");
+        repeat (WAKE + 20) @(negedge clk);
+        check(!run && pd && !busy, "run rose after a reset in the wake-up wait");
+        check_gates_closed("reset in the wake-up wait");
+        convert("full, after reset in the wait");
 
         // rst_n in mid-conversion, off the clock edge
         @(negedge clk);
@@ -265,6 +331,8 @@ module pantherm_logic_tb;
         convert("test mode, after reset");
         test_mode = 1'b0;
 
+        check(model.early_runs == 0, $sformatf("the model saw %0d runs before the wake-up had ended",
+                                               model.early_runs));
         if (expect_saturation)
             check(saturated > 0, "no conversion saturated, although the plusargs should saturate it");
 

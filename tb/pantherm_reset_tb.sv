@@ -15,6 +15,7 @@ module pantherm_reset_tb;
     logic        osc_ptat  = 1'bx;
     logic        osc_ref   = 1'bx;
     logic        run;
+    logic        pd;
     logic [12:0] code;
     logic        done;
     logic        busy;
@@ -29,6 +30,7 @@ module pantherm_reset_tb;
         .osc_ptat   (osc_ptat),
         .osc_ref    (osc_ref),
         .run        (run),
+        .pd         (pd),
         .code       (code),
         .done       (done),
         .busy       (busy),
@@ -42,14 +44,14 @@ module pantherm_reset_tb;
 
     // Icarus reports every concatenation as unknown to $isunknown, so each
     // port is reduced on its own.
-    bit [5:0] unknown = '0;
+    bit [6:0] unknown = '0;
 
     task automatic scan(input string when, input bit judged);
-        bit [5:0] now;
-        now = {(^run) === 1'bx, (^code) === 1'bx, (^done) === 1'bx,
+        bit [6:0] now;
+        now = {(^run) === 1'bx, (^pd) === 1'bx, (^code) === 1'bx, (^done) === 1'bx,
                (^busy) === 1'bx, (^osc_ptat_o) === 1'bx, (^osc_ref_o) === 1'bx};
-        $display("%-22s run %b  code %b  done %b  busy %b  osc_ptat_o %b  osc_ref_o %b",
-                 when, run, code, done, busy, osc_ptat_o, osc_ref_o);
+        $display("%-22s run %b  pd %b  code %b  done %b  busy %b  osc_ptat_o %b  osc_ref_o %b",
+                 when, run, pd, code, done, busy, osc_ptat_o, osc_ref_o);
         if (judged) unknown |= now;
     endtask
 
