@@ -37,8 +37,8 @@ module pantherm_ctrl (
     } state_t;
 
     // clk domain
-    logic        sync_enable;
-    logic        sync_clk;
+    logic        busy_enable;
+    logic        busy_clk;
     logic        sequence_enable;
     logic        sequence_clk;
     state_t      state;
@@ -74,29 +74,29 @@ module pantherm_ctrl (
     // -------------------------------------------------------------------------
 
     // Each gate is open only on the edges where its flops can change, so the
-    // flops act exactly as on the free clock. The synchronisers are clocked
-    // through the reset release and while the VREF domain can raise or drop
-    // its flag. The sequence is clocked through the wake-up wait and on the
-    // edges that step it. A start in idle opens its gate for the edge that
-    // takes it, because start is set up to that edge like any other input.
-    assign sync_enable     = !clk_rst_n || state == CONVERT || state == RELEASE;
+    // flops act exactly as on the free clock. The busy gate clocks the
+    // synchronisers through the reset release and a conversion, and the
+    // sequence gate within it opens for the wake-up wait and the edges that
+    // step the sequence. A start in idle opens both for the edge that takes
+    // it, because start is set up to that edge like any other input.
+    assign busy_enable     = !clk_rst_n || start || state != IDLE;
     assign sequence_enable = (state == IDLE && start) || state == WAKE_UP
                           || (state == CONVERT && finished_clk) || (state == RELEASE && !finished_clk);
 
-    sg13g2_lgcp_1 sync_gate (
-        .GCLK (sync_clk),
+    sg13g2_lgcp_1 busy_gate (
+        .GCLK (busy_clk),
         .CLK  (clk),
-        .GATE (sync_enable)
+        .GATE (busy_enable)
     );
 
     sg13g2_lgcp_1 sequence_gate (
         .GCLK (sequence_clk),
-        .CLK  (clk),
+        .CLK  (busy_clk),
         .GATE (sequence_enable)
     );
 
     // reset release
-    always_ff @(posedge sync_clk or negedge rst_n) begin
+    always_ff @(posedge busy_clk or negedge rst_n) begin
         if (!rst_n) clk_reset_sync <= 2'b00;
         else        clk_reset_sync <= {clk_reset_sync[0], 1'b1};
     end
@@ -104,7 +104,7 @@ module pantherm_ctrl (
     assign clk_rst_n = clk_reset_sync[1];
 
     // finished flag from the VREF domain
-    always_ff @(posedge sync_clk or negedge clk_rst_n) begin
+    always_ff @(posedge busy_clk or negedge clk_rst_n) begin
         if (!clk_rst_n) finished_sync <= 2'b00;
         else            finished_sync <= {finished_sync[0], finished_ref};
     end

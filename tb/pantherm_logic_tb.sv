@@ -119,10 +119,10 @@ module pantherm_logic_tb;
     end
 
     // gated clocks of the clk domain
-    int sync_edges     = 0;
+    int busy_edges     = 0;
     int sequence_edges = 0;
 
-    always @(posedge dut.sync_clk)     sync_edges++;
+    always @(posedge dut.busy_clk)     busy_edges++;
     always @(posedge dut.sequence_clk) sequence_edges++;
 
     // test outputs
@@ -152,11 +152,11 @@ module pantherm_logic_tb;
 
     // no edge on either gated clock while idle
     task automatic check_gates_closed(input string label);
-        sync_edges     = 0;
+        busy_edges     = 0;
         sequence_edges = 0;
         repeat (50) @(negedge clk);
-        check(sync_edges == 0 && sequence_edges == 0,
-              $sformatf("%s: %0d and %0d gated clock edges in idle", label, sync_edges, sequence_edges));
+        check(busy_edges == 0 && sequence_edges == 0,
+              $sformatf("%s: %0d and %0d gated clock edges in idle", label, busy_edges, sequence_edges));
         check(!run && pd && !busy, $sformatf("%s: not idle", label));
     endtask
 
