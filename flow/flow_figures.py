@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# flow_figures.py    clock, slack and routing figures of the flow
+# flow_figures.py    timing, routing and power figures of the flow
 # ==============================================================================
 
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -11,10 +12,14 @@ from pathlib import Path
 CLOCKS = ("clk", "osc_ptat", "osc_ref")
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+GATES = ("busy_gate", "sequence_gate")
+ACTIVITIES = ("convert", "idle")
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 CLOCK_LINE = re.compile(rf"^pantherm clock (\S+) ({NUMBER})$")
 SLACK_LINE = re.compile(rf"^pantherm slack (setup|hold) (\S+) ({NUMBER}|none)$")
+GATE_LINE = re.compile(rf"^pantherm gate (\S+) (setup|hold) (\S+) ({NUMBER}|none)$")
+POWER_LINE = re.compile(rf"^pantherm power (convert|idle) (\S+) ({NUMBER})$")
 
 ROUTE_KEY = "detailedroute__route__drc_errors"
 
@@ -24,13 +29,24 @@ class FlowError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Timing report
+# Timing and power report
 # ------------------------------------------------------------------------------
 
-def read_timing(text):
-    """Clock periods and worst slacks from the lines that sta.tcl prints."""
+def _corner(number, corner):
+    if corner not in CORNERS:
+        raise FlowError(f"line {number}: unknown corner {corner}")
+
+
+def read_report(text):
+    """Clock periods, worst slacks, gating-check slacks and power from sta.tcl's lines.
+
+    Returns the periods by clock, the worst slack by (check, corner), the worst
+    gating-check slack by (check, corner) and the power in uW by (activity, corner).
+    """
     periods = {}
     slacks = {(check, corner): [] for check in CHECKS for corner in CORNERS}
+    gates = {(gate, check, corner): [] for gate in GATES for check in CHECKS for corner in CORNERS}
+    power = {}
 
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -39,6 +55,8 @@ def read_timing(text):
 
         clock = CLOCK_LINE.match(line)
         slack = SLACK_LINE.match(line)
+        gate = GATE_LINE.match(line)
+        watts = POWER_LINE.match(line)
         if clock:
             name, period = clock[1], float(clock[2])
             if name in periods:
@@ -46,11 +64,26 @@ def read_timing(text):
             periods[name] = period
         elif slack:
             check, corner, value = slack[1], slack[2], slack[3]
-            if corner not in CORNERS:
-                raise FlowError(f"line {number}: unknown corner {corner}")
+            _corner(number, corner)
             if value == "none":
                 raise FlowError(f"line {number}: no {check} path at the {corner} corner")
             slacks[(check, corner)].append(float(value))
+        elif gate:
+            name, check, corner, value = gate[1], gate[2], gate[3], gate[4]
+            if name not in GATES:
+                raise FlowError(f"line {number}: unknown clock gate {name}")
+            _corner(number, corner)
+            if value == "none":
+                raise FlowError(f"line {number}: no {check} gating check of {name} at the {corner} corner")
+            gates[(name, check, corner)].append(float(value))
+        elif watts:
+            activity, corner, value = watts[1], watts[2], float(watts[3])
+            _corner(number, corner)
+            if (activity, corner) in power:
+                raise FlowError(f"line {number}: {activity} power at the {corner} corner is given twice")
+            if not math.isfinite(value) or value <= 0:
+                raise FlowError(f"line {number}: {activity} power {value} uW is not positive")
+            power[(activity, corner)] = value
         else:
             raise FlowError(f"line {number}: unreadable figure line: {line}")
 
@@ -67,7 +100,19 @@ def read_timing(text):
             raise FlowError(f"no {check} slack at the {corner} corner")
         worst[(check, corner)] = min(values)
 
-    return periods, worst
+    gate_worst = {}
+    for (name, check, corner), values in gates.items():
+        if not values:
+            raise FlowError(f"no {check} gating check of {name} at the {corner} corner")
+        key = (check, corner)
+        gate_worst[key] = min(values + [gate_worst.get(key, math.inf)])
+
+    for activity in ACTIVITIES:
+        for corner in CORNERS:
+            if (activity, corner) not in power:
+                raise FlowError(f"no {activity} power at the {corner} corner")
+
+    return periods, worst, gate_worst, power
 
 
 # ------------------------------------------------------------------------------
@@ -93,7 +138,7 @@ def read_route_violations(text):
 # ------------------------------------------------------------------------------
 
 def figures(report_text, route_text):
-    periods, worst = read_timing(report_text)
+    periods, worst, gate_worst, power = read_report(report_text)
     violations = read_route_violations(route_text)
 
     lines = [f"clock_period_ns = {max(periods.values()):.4f}"]
@@ -102,7 +147,14 @@ def figures(report_text, route_text):
     for check in CHECKS:
         for corner in CORNERS:
             lines.append(f"{check}_slack_{corner}_ns = {worst[(check, corner)]:.4f}")
+    for check in CHECKS:
+        lines.append(f"gate_{check}_slack_ns = {min(gate_worst[(check, corner)] for corner in CORNERS):.4f}")
     lines.append(f"route_violations = {violations}")
+    for activity in ACTIVITIES:
+        lines.append(f"power_{activity}_uw = {max(power[(activity, corner)] for corner in CORNERS):.4f}")
+    for activity in ACTIVITIES:
+        for corner in CORNERS:
+            lines.append(f"power_{activity}_{corner}_uw = {power[(activity, corner)]:.4f}")
     return lines
 
 
