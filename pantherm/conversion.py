@@ -14,11 +14,12 @@ TEST_SCALE = 64
 # PTAT domain: up to one period to the first edge, then five periods through
 # the reset synchroniser and the four settling edges before the gate opens.
 # VREF domain: two synchroniser edges and one edge that raises the finished
-# flag. clk domain: the start sample, two synchroniser flops and the capture,
-# then the same again for the handshake.
+# flag. clk domain: the start sample, the wake-up wait, two synchroniser
+# flops and the capture, then the same again for the handshake.
+WAKE          = 512
 PTAT_OVERHEAD = 1 + 5
 REF_PERIODS   = 3
-CLK_PERIODS   = 1 + 3 + 3
+CLK_PERIODS   = 1 + WAKE + 3 + 3
 # Each crossing into another domain can wait up to one more of its periods.
 REF_ALIGN     = 1
 CLK_ALIGN     = 2

@@ -8,13 +8,13 @@ from pantherm.conversion import ConversionError, conversion_time, half_period_la
 
 
 def test_full_conversion_time():
-    # 8198 PTAT periods, 4 VREF periods and 9 clk periods
-    expected = 8198 * 1e-6 + 4 * 1.5e-6 + 9 * 50e-9
+    # 8198 PTAT periods, 4 VREF periods and 521 clk periods, the wake-up wait included
+    expected = 8198 * 1e-6 + 4 * 1.5e-6 + 521 * 50e-9
     assert conversion_time(1e-6, 1.5e-6) == pytest.approx(expected)
 
 
 def test_test_mode_time():
-    expected = 70 * 1e-6 + 4 * 1.5e-6 + 9 * 50e-9
+    expected = 70 * 1e-6 + 4 * 1.5e-6 + 521 * 50e-9
     assert conversion_time(1e-6, 1.5e-6, test_mode=True) == pytest.approx(expected)
 
 
