@@ -122,6 +122,34 @@ fix, block by block.
    setup and 0.05 ns for hold, with HOLD_SLACK_MARGIN 0.05, and the repair finds no
    violation (hold slack +0.066 ns at the fast corner, flow bench).
 
+3.4 Logic power at the constrained activity
+   The flow's power report takes every clock at its constrained 20 MHz, so it gave 95 uW
+   at the slow corner and 144 uW at the fast one, although the oscillator domains run near
+   1 MHz. The flow now sets the activity of each clock and prints the power of a
+   conversion and of idle (flow bench).
+
+3.5 Clock power of the clk domain
+   At the conversion's activity the clk domain took nearly all of the logic's power in the
+   clock pins of its 32 flops, which ran at 20 MHz in idle and through the whole count. With
+   one kit clock gate (sg13g2_lgcp_1) closed in idle the estimate was 0.61 uW (slow) and
+   0.58 uW (fast) in idle, against 38.5 and 58.2 uW with the gate open, but still 40.9 and
+   61.8 uW in a conversion. A second gate within the first now clocks the sequence flops
+   only on the edges where they can change, so only the synchronisers run through the
+   count. A conversion then takes 14.1 and 21.4 uW and idle 0.62 and 0.58 uW (flow bench).
+
+3.6 Clock tree ahead of two gates
+   Two gates side by side on clk gave the clock tree synthesis a net of two sinks, and it
+   built three sg13g2_buf_4 there, which ran in idle and raised the idle estimate from
+   0.61 to 3.17 uW at the slow corner. The sequence gate is now fed by the busy gate, so
+   clk drives a single gate and gets no tree.
+
+3.7 Power report with the clocks stopped
+   Case analysis on the oscillator clock ports crashed OpenROAD's power report (signal 11
+   in Power::findActivity), and case analysis on a gate's enable left the gated clock at
+   the full clock activity. For idle the oscillator clocks are deleted and their ports and
+   both gate enables are held with set_power_activity, which stops the gated clocks in the
+   tool's propagation.
+
 4 Benches
 =========
 
