@@ -58,10 +58,10 @@ foreach corner $::env(CORNERS) {
 
 # Estimates at two activities, with the host inputs held. In a conversion clk
 # runs at 20 MHz, the oscillators run at the typical part's periods at 27 C,
-# the busy gate is open and the sequence gate is open for the wake-up wait
-# alone. In idle both gates are closed and both oscillators are stopped low,
-# so their domains are held in reset. Register data takes the activity that
-# the tool propagates from the inputs.
+# the busy gate is open, and the sequence gate is open for the share of the
+# conversion that the wake-up wait takes. In idle both gates are closed and
+# both oscillators are stopped low, so their domains are held in reset.
+# Register data takes the activity that the tool propagates from the inputs.
 
 # Typical part at 27 C (period record), in ns. The record's conversion time
 # leaves out the wake-up wait.

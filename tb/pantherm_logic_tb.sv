@@ -97,13 +97,11 @@ module pantherm_logic_tb;
 
     // power-down against run
     int wake_clocks = 0;
-    int wake_ups    = 0;
 
     always @(posedge clk) wake_clocks++;
     always @(negedge pd) wake_clocks = 0;
 
     always @(posedge run) begin
-        wake_ups++;
         if (monitoring)
             check(wake_clocks == WAKE, $sformatf("run rose %0d clocks after pd fell, %0d expected", wake_clocks, WAKE));
     end
@@ -316,6 +314,13 @@ module pantherm_logic_tb;
         pulse_start();
         repeat (20000) @(negedge clk);
         check(busy && run && dut.gate === 1'b1, "conversion not counting before the reset");
+
+        // only the busy gate runs through the count
+        busy_edges     = 0;
+        sequence_edges = 0;
+        repeat (1000) @(negedge clk);
+        check(busy_edges == 1000 && sequence_edges == 0,
+              $sformatf("count: %0d busy and %0d sequence clock edges in 1000 clocks", busy_edges, sequence_edges));
         #13;
         rst_n = 1'b0;
         #1;
