@@ -11,6 +11,7 @@ compared with.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -27,6 +28,10 @@ from pantherm.trim import CENTRE_CODE, reading_c                        # noqa: 
 # a degree and one count of quantisation would blur a 1 C span by 5%.
 RESOLUTION_TEMP = 125
 RESOLUTION_SPAN = (124, 126)
+
+# The transistor run keeps the bench's own priority. The two ramp_pair runs go
+# beside it at the lowest, so they take only cores that the sign-off leaves idle.
+BESIDE = 19
 
 
 def main():
@@ -45,13 +50,16 @@ def main():
         return 1
 
     try:
-        # model
-        figures = block_figures(header, netlist, folder, temp, vdd, vddd, code)
-        image = compile_model(folder)
-        model_code = run_model(image, plusargs(figures, temp, code, DESIGN.step))
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            # transistors
+            transistor_run = pool.submit(measure_mu, header, netlist, folder, "transistor",
+                                         temp, vdd, vddd, code)
 
-        # transistors
-        transistor = measure_mu(header, netlist, folder, "transistor", temp, vdd, vddd, code)
+            # model
+            figures = block_figures(header, netlist, folder, temp, vdd, vddd, code, nice=BESIDE)
+            image = compile_model(folder)
+            model_code = run_model(image, plusargs(figures, temp, code, DESIGN.step))
+            transistor = transistor_run.result()
 
         # model a degree either side, VPTAT and VREF from operating points
         # The converters' law is held at 125 C. Its drift over a degree moves

@@ -2,6 +2,7 @@
 # block_runs.py    block runs that feed the real-number model
 # ==============================================================================
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from pantherm.model import fit_half_law
@@ -135,14 +136,14 @@ quit
 
 
 def measure_half_periods(header, netlist, folder, name, temp, vdd, vddd, code,
-                         input_ptat, input_ref, periods=PERIODS):
+                         input_ptat, input_ref, periods=PERIODS, nice=0):
     """Half period of each converter at the given inputs, in seconds."""
     data_file = Path(folder) / f"{name}.dat"
     if data_file.exists():
         data_file.unlink()
     deck = ramp_deck(header, netlist, temp, vdd, vddd, code, input_ptat, input_ref,
                      data_file, periods)
-    run_ngspice(deck, folder, name)
+    run_ngspice(deck, folder, name, nice)
     try:
         data = read_wrdata(data_file)
         period_ptat, period_ref, _ = period_ratio(
@@ -156,17 +157,28 @@ def measure_half_periods(header, netlist, folder, name, temp, vdd, vddd, code,
 # Model figures
 # ------------------------------------------------------------------------------
 
-def block_figures(header, netlist, folder, temp, vdd, vddd, code, prefix=""):
-    """VPTAT, VREF and each converter's half-period law at one condition."""
+def block_figures(header, netlist, folder, temp, vdd, vddd, code, prefix="", nice=None):
+    """VPTAT, VREF and each converter's half-period law at one condition.
+
+    With nice set, the two ramp_pair runs go side by side at that niceness.
+    """
     strings = measure_strings(header, netlist, folder, f"{prefix}strings",
                               temp, vdd, vddd, code)
     vptat, vref = strings["vptat"], strings["vref"]
 
     # PTAT converter low and REF converter high, then the other way round
-    direct = measure_half_periods(header, netlist, folder, f"{prefix}ramp_direct",
-                                  temp, vdd, vddd, code, vptat, vref)
-    swapped = measure_half_periods(header, netlist, folder, f"{prefix}ramp_swapped",
-                                   temp, vdd, vddd, code, vref, vptat)
+    runs = ((f"{prefix}ramp_direct", vptat, vref), (f"{prefix}ramp_swapped", vref, vptat))
+
+    def half_periods(run):
+        name, input_ptat, input_ref = run
+        return measure_half_periods(header, netlist, folder, name, temp, vdd, vddd, code,
+                                    input_ptat, input_ref, nice=nice or 0)
+
+    if nice is None:
+        direct, swapped = (half_periods(run) for run in runs)
+    else:
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            direct, swapped = pool.map(half_periods, runs)
 
     a_ptat, b_ptat = fit_half_law((vptat, direct[0]), (vref, swapped[0]))
     a_ref, b_ref = fit_half_law((vref, direct[1]), (vptat, swapped[1]))

@@ -204,19 +204,25 @@ def check_log(text, log=""):
             raise SimulationError(f"ngspice: {line} (see {log})")
 
 
-def run_ngspice(deck_text, folder, name):
+def run_ngspice(deck_text, folder, name, nice=0):
+    """Run one deck in folder; nice lowers the priority of that ngspice process alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
 
+    # Runs side by side share the folder, so the file is replaced whole and
+    # never read half-written.
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    shutil.copyfile(spiceinit, folder / f".spiceinit.{name}")
+    os.replace(folder / f".spiceinit.{name}", folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
-                            cwd=folder, env=environment,
+    command = ["ngspice", "-b", "-o", str(log), str(deck)]
+    if nice:
+        command = ["nice", "-n", str(nice)] + command
+    result = subprocess.run(command, cwd=folder, env=environment,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
@@ -244,13 +250,13 @@ def log_figures(text, names):
     return found
 
 
-def measure_mu(header, netlist, folder, name, temp, vdd, vddd, code, periods=PERIODS):
+def measure_mu(header, netlist, folder, name, temp, vdd, vddd, code, periods=PERIODS, nice=0):
     """Periods, their ratio and the run-low VPTAT and VREF at one condition."""
     data_file = Path(folder) / f"{name}.dat"
     if data_file.exists():
         data_file.unlink()
     deck = period_deck(header, netlist, temp, vdd, vddd, code, data_file, periods)
-    log = run_ngspice(deck, folder, name)
+    log = run_ngspice(deck, folder, name, nice)
     try:
         data = read_wrdata(data_file)
         period_ptat, period_ref, mu = period_ratio(

@@ -257,17 +257,22 @@ def test_strings_bad(monkeypatch, tmp_path, text):
 # Model figures from the block runs
 # ------------------------------------------------------------------------------
 
-def test_block_figures_fit_each_converter(monkeypatch, tmp_path):
+@pytest.mark.parametrize("nice", [None, 19])
+def test_block_figures_fit_each_converter(monkeypatch, tmp_path, nice):
     laws = {"ptat": (0.70e-6, 6e-9), "ref": (0.60e-6, -2e-9)}
+    priorities = []
 
-    def halves(header, netlist, folder, name, temp, vdd, vddd, code, input_ptat, input_ref):
+    def halves(header, netlist, folder, name, temp, vdd, vddd, code, input_ptat, input_ref,
+               nice=0):
+        priorities.append(nice)
         return tuple(laws[which][0] * value + laws[which][1]
                      for which, value in (("ptat", input_ptat), ("ref", input_ref)))
 
     monkeypatch.setattr(block_runs, "measure_strings",
                         lambda *arguments: {"vptat": 0.73, "vref": 1.05})
     monkeypatch.setattr(block_runs, "measure_half_periods", halves)
-    figures = block_runs.block_figures("h", "n", tmp_path, 27, 3.3, 1.2, 16)
+    figures = block_runs.block_figures("h", "n", tmp_path, 27, 3.3, 1.2, 16, nice=nice)
     assert figures["vptat"] == 0.73 and figures["vref"] == 1.05
     assert figures["a_ptat"] == pytest.approx(0.70e-6) and figures["b_ptat"] == pytest.approx(6e-9)
     assert figures["a_ref"] == pytest.approx(0.60e-6) and figures["b_ref"] == pytest.approx(-2e-9)
+    assert priorities == [nice or 0] * 2

@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -147,3 +148,24 @@ def test_longer_count(tmp_path, ptat, ref):
 def test_count_of_one_bit(tmp_path):
     # eighth edges after 2 us: 2710.5 ns and 3260.5 ns
     assert 3260.5e-9 < stop_time_of(tmp_path, FAST, SLOW, periods=7) < 3280e-9
+
+
+# ------------------------------------------------------------------------------
+# Priority of a run
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("nice, prefix", [(0, ["ngspice"]), (19, ["nice", "-n", "19", "ngspice"])])
+def test_run_priority(monkeypatch, tmp_path, nice, prefix):
+    import pantherm.sim as sim
+    commands = []
+
+    def fake_run(command, **options):
+        commands.append(command)
+        Path(command[command.index("-o") + 1]).write_text("op_vptat = 0.73\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(sim.subprocess, "run", fake_run)
+    sim.run_ngspice("deck\n.end\n", tmp_path, "run", nice)
+    assert commands[0][:len(prefix)] == prefix
+    assert (tmp_path / ".spiceinit").read_text().strip()
+    assert not list(tmp_path.glob(".spiceinit.*"))
