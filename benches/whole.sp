@@ -1,10 +1,10 @@
-pantherm whole circuit, two test-mode conversions with the logic by d_cosim
+pantherm whole circuit, one test-mode conversion from reset with the logic by d_cosim
 * ==============================================================================
 * whole.sp    analog on transistors, pantherm_ctrl by d_cosim
 * ==============================================================================
 * The compiled logic comes from 'make rtl'. The logic inside d_cosim draws no
 * supply current in simulation, so supply_ua holds the analog macro and the
-* run buffer only.
+* run and pd buffers only.
 
 .include $ROOT/blocks/pantherm_analog.spice
 
@@ -14,7 +14,10 @@ pantherm whole circuit, two test-mode conversions with the logic by d_cosim
 * test-mode code.
 .option reltol=3e-4
 
+.param clock=50n
 .csparam vth={vddd/2}
+.csparam clock_period={clock}
+.csparam wake_periods=512
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -35,23 +38,36 @@ RT0    t0 0 10k
 * ------------------------------------------------------------------------------
 * Host pins
 * ------------------------------------------------------------------------------
-* The clock comes from the host logic further down. The first start is a
-* pulse across the clock edge at 2.05 us, and the second is made from done.
-* The pins carry no capacitance, because a clock pin of 5 fF behind 100 ohm
-* doubled the run time and the bridges load nothing.
-RCLK   clk_drive clk 100
+* The host pins carry no capacitance, because the bridges load nothing and a
+* clock pin of 5 fF behind 100 ohm doubled the run time.
+
+* host clock, 20 MHz, rising at 12.5 ns and every 50 ns after
+* The clock is a smooth source with edges of about 3 ns (10 to 90%), so it
+* sets no breakpoints. A pulse source puts two on every edge, and each one
+* restarts the integration with a short step (about ten time points an edge),
+* and a dac_bridge clock cost 11% more points in conversion than this one. The
+* logic sees each edge at the first time point past the threshold, at most one
+* 10 ns step late, which moves no decision of the clk domain because every
+* input from the analog is synchronised.
+BCLK   clk_src 0 V = {vddd/2}*(1 - tanh(6*cos({2*pi/clock}*time)))
+RCLK   clk_src clk 100
+
+* reset released at 200 ns, then one start across the clock edge at 2.0625 us
+* The operating point is taken before the logic has seen a clock edge, so pd
+* reads low there and rises at the first edge, 15 ns in.
 VRST   rst_src 0 PWL(0 0 200n 0 202n {vddd})
 RRST   rst_src rst_n 1k
+VSTART start_src 0 PWL(0 0 2.03u 0 2.032u {vddd} 2.09u {vddd} 2.092u 0)
+RSTART start_src start 1k
 VTEST  test_src 0 {vddd}
 RTEST  test_src test_mode 1k
-VFIRST first_src 0 PWL(0 0 2.02u 0 2.022u {vddd} 2.07u {vddd} 2.072u 0)
-RFIRST first_src first 1k
 
 * ------------------------------------------------------------------------------
 * Analog macro
 * ------------------------------------------------------------------------------
 XANA   vdda vddd 0 run pd t4 t3 t2 t1 t0 osc_ptat osc_ref pantherm_analog
 CRUN   run      0 10f
+CPD    pd       0 10f
 CPTAT  osc_ptat 0 10f
 CREF   osc_ref  0 10f
 
@@ -63,10 +79,10 @@ XBRUN  run run_logic vddd 0 sg13g2_buf_1
 XBPD   pd  pd_logic  vddd 0 sg13g2_buf_1
 
 .model to_logic   adc_bridge in_low={vddd/2} in_high={vddd/2}
-* The logic outputs ramp over 1 ns into the kit buffer, which gives run its
-* real edge. A 0.2 ns bridge ramp that starts inside an analog step switched
-* the buffer, the run level-up and both phase drivers in one Newton solve, and
-* at ff and 125 C that solve diverged.
+* The logic outputs ramp over 1 ns into the kit buffers, which give run and pd
+* their real edges. A 0.2 ns bridge ramp that starts inside an analog step
+* switched the buffer, the run level-up and both phase drivers in one Newton
+* solve, and at ff and 125 C that solve diverged.
 .model from_logic dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n
 .model code_bit   dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=0.2n t_fall=0.2n
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pantherm_ctrl_cosim.vvp"]
@@ -86,138 +102,118 @@ BCODE  code 0 V = 4096*v(c12) + 2048*v(c11) + 1024*v(c10) + 512*v(c9) + 256*v(c8
 +                + 4*v(c2) + 2*v(c1) + v(c0)
 
 * ------------------------------------------------------------------------------
-* Host logic
+* End of the run
 * ------------------------------------------------------------------------------
-* done is sampled on the falling clock edge and start is raised for one clock,
-* so the logic sees start on the first rising edge after done. Only the first
-* done is answered. The clock stops at the second done, because each clock
-* edge costs the analog solver about ten timesteps.
-.model host_drive dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=2n t_fall=2n
-.model host_clock d_osc cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
-.model host_inv   d_inverter
-.model host_ff    d_dff
-.model host_and   d_and
-.model host_or    d_or
-.model host_nand  d_nand
-
-AHIGH  [vddd first] [d_high d_first] to_logic
-AOSC   0 d_clk_free host_clock
-AFREE  [d_seen d_done_in] d_clk_enable host_nand
-AGATE  [d_clk_free d_clk_enable] d_clk_host host_and
-ACLK   [d_clk_host] [clk_drive] host_drive
-ACLKN  d_clk d_clk_n host_inv
-ADONE1 d_done_in d_clk_n null null d_done1 d_done1_n host_ff
-ADONE2 d_done1 d_clk_n null null d_done2 d_done2_n host_ff
-ASEEN  d_high d_done2 null null d_seen d_seen_n host_ff
-AAGAIN [d_done1 d_done2_n d_seen_n] d_again host_and
-ASTART [d_first d_again] d_start_host host_or
-ADONE  [done] [d_done_in] to_logic
-AHOST  [d_start_host] [start_drive] host_drive
-RSTART start_drive start 1k
+* The run stops two clock periods after done, so pd can be read high again.
+.model end_flop   d_dff
+.model end_bridge dac_bridge out_low=0 out_high=1 out_undef=0
+AEND1  d_done  d_clk null null d_done1 d_done1_n end_flop
+AEND2  d_done1 d_clk null null d_done2 d_done2_n end_flop
+AENDB  [d_done2] [finished] end_bridge
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 .control
-save v(osc_ptat) v(osc_ref) v(run) v(done) v(gate) v(code) i(vdda) i(vddd)
-tran 10n 200u
+save v(osc_ptat) v(osc_ref) v(start) v(run) v(pd) v(done) v(gate) v(code) v(finished)
++    i(vdda) i(vddd)
+* The latest end allows the slowest conversion (ss and -40 C, 1.15 us a PTAT
+* period) with a fifth to spare.
+stop when v(finished) > 0.5
+tran 10n 160u
 
-* gate windows
-meas tran gate_on_a   when v(gate)=$&vth rise=1
-meas tran gate_off_a  when v(gate)=$&vth fall=1
-meas tran gate_on_b   when v(gate)=$&vth rise=2
-meas tran gate_off_b  when v(gate)=$&vth fall=2
-meas tran done_at_a   when v(done)=$&vth rise=1
-meas tran done_at_b   when v(done)=$&vth rise=2
-meas tran code_a find v(code) when v(done)=$&vth rise=1
-meas tran code_b find v(code) when v(done)=$&vth rise=2
+* sequence
+meas tran start_at   when v(start)=$&vth rise=1
+meas tran pd_fall    when v(pd)=$&vth fall=1
+meas tran run_on     when v(run)=$&vth rise=1
+meas tran run_off    when v(run)=$&vth fall=1
+meas tran gate_on    when v(gate)=$&vth rise=1
+meas tran gate_off   when v(gate)=$&vth fall=1
+meas tran done_at    when v(done)=$&vth rise=1
+meas tran pd_before  min v(pd) from=100n to=$&start_at
+meas tran code_out   find v(code) when v(done)=$&vth rise=1
+let points     = length(time)
+let end_at     = time[points-1]
+let pd_end     = v(pd)[points-1]
+let pd_and_run = vecmax((v(pd) gt vth) and (v(run) gt vth))
+let wake       = (run_on - pd_fall)/clock_period
 
-* PTAT edges that open and close each gate
-let look_on_a  = gate_on_a - 50n
-let look_off_a = gate_off_a - 50n
-let look_on_b  = gate_on_b - 50n
-let look_off_b = gate_off_b - 50n
-meas tran ptat_first_a when v(osc_ptat)=$&vth rise=last from=$&look_on_a to=$&gate_on_a
-meas tran ptat_last_a  when v(osc_ptat)=$&vth rise=last from=$&look_off_a to=$&gate_off_a
-meas tran ptat_first_b when v(osc_ptat)=$&vth rise=last from=$&look_on_b to=$&gate_on_b
-meas tran ptat_last_b  when v(osc_ptat)=$&vth rise=last from=$&look_off_b to=$&gate_off_b
+* PTAT edges that open and close the gate
+let look_on  = gate_on - 50n
+let look_off = gate_off - 50n
+meas tran ptat_first when v(osc_ptat)=$&vth rise=last from=$&look_on to=$&gate_on
+meas tran ptat_last  when v(osc_ptat)=$&vth rise=last from=$&look_off to=$&gate_off
 
-* VREF edges inside each window
-meas tran ref_first_a when v(osc_ref)=$&vth rise=1 from=$&ptat_first_a
-meas tran ref_last_a  when v(osc_ref)=$&vth rise=last from=$&ptat_first_a to=$&ptat_last_a
-meas tran ref_first_b when v(osc_ref)=$&vth rise=1 from=$&ptat_first_b
-meas tran ref_last_b  when v(osc_ref)=$&vth rise=last from=$&ptat_first_b to=$&ptat_last_b
+* VREF edges inside the window
+meas tran ref_first when v(osc_ref)=$&vth rise=1 from=$&ptat_first
+meas tran ref_last  when v(osc_ref)=$&vth rise=last from=$&ptat_first to=$&ptat_last
 
 * Rising edges are counted on the samples, so the mean periods rest on no
 * assumption about how many periods the gate holds. Each count window is moved
 * 100 ns past both edges, well clear of them at any period above 250 ns.
-let points     = length(time)
 let later      = time[1,points-1]
 let ptat_up    = v(osc_ptat) gt vth
 let ref_up     = v(osc_ref) gt vth
 let ptat_rises = ptat_up[1,points-1] gt ptat_up[0,points-2]
 let ref_rises  = ref_up[1,points-1] gt ref_up[0,points-2]
 let steps      = points - 1
+let inside     = (later gt ptat_first + 100n) and (later lt ptat_last + 100n)
+let ptat_count = mean(ptat_rises*inside)*steps
+let inside     = (later gt ref_first + 100n) and (later lt ref_last + 100n)
+let ref_count  = mean(ref_rises*inside)*steps
 
-let inside       = (later gt ptat_first_a + 100n) and (later lt ptat_last_a + 100n)
-let ptat_count_a = mean(ptat_rises*inside)*steps
-let inside       = (later gt ref_first_a + 100n) and (later lt ref_last_a + 100n)
-let ref_count_a  = mean(ref_rises*inside)*steps
-let inside       = (later gt ptat_first_b + 100n) and (later lt ptat_last_b + 100n)
-let ptat_count_b = mean(ptat_rises*inside)*steps
-let inside       = (later gt ref_first_b + 100n) and (later lt ref_last_b + 100n)
-let ref_count_b  = mean(ref_rises*inside)*steps
+let ptat_period = (ptat_last - ptat_first)/ptat_count
+let ref_period  = (ref_last - ref_first)/ref_count
+let predicted   = 64*ptat_period/ref_period
+let code_error  = code_out - predicted
 
-let ptat_period_a = (ptat_last_a - ptat_first_a)/ptat_count_a
-let ref_period_a  = (ref_last_a - ref_first_a)/ref_count_a
-let ptat_period_b = (ptat_last_b - ptat_first_b)/ptat_count_b
-let ref_period_b  = (ref_last_b - ref_first_b)/ref_count_b
-let predicted_a   = 64*ptat_period_a/ref_period_a
-let predicted_b   = 64*ptat_period_b/ref_period_b
-let error_a       = code_a - predicted_a
-let error_b       = code_b - predicted_b
-let code_error    = error_a
-if abs(error_b) gt abs(error_a)
-  let code_error = error_b
-end
-
-* supply current over both conversions
-meas tran run_on_a  when v(run)=$&vth rise=1
-meas tran run_off_a when v(run)=$&vth fall=1
-meas tran run_on_b  when v(run)=$&vth rise=2
-meas tran run_off_b when v(run)=$&vth fall=2
+* supply current from run rising to run falling
 let supply = -i(vdda) - i(vddd)
-meas tran charge_a integ supply from=$&run_on_a to=$&run_off_a
-meas tran charge_b integ supply from=$&run_on_b to=$&run_off_b
-let supply_ua = 1e6*(charge_a + charge_b)/(run_off_a - run_on_a + run_off_b - run_on_b)
+meas tran charge integ supply from=$&run_on to=$&run_off
+let supply_ua = 1e6*charge/(run_off - run_on)
 
-* Each window must hold a full conversion, and the second start must follow
-* the first done within two clocks.
-let fault = 0
-if ptat_count_a lt 32 or ptat_count_b lt 32 or ref_count_a lt 16 or ref_count_b lt 16
-  let fault = 1
+* The conversion must follow the product's sequence: pd high from reset to the
+* start, run only after the whole wake-up wait, exactly the 64 PTAT periods of
+* test mode in the gate, done after the gate, pd high again after done, and pd
+* never high while run is high. Each broken step prints an Error line. The
+* figures are printed only when every step held, and a step whose measure
+* failed leaves sequence_held at zero.
+let sequence_held = 0
+if pd_before le vth or pd_fall le start_at
+  echo "Error: whole bench: pd was not high from reset to the start"
 end
-if gate_off_a le gate_on_a or done_at_a le gate_off_a or run_on_b le done_at_a
-  let fault = 1
+if wake lt wake_periods - 0.5
+  echo "Error: whole bench: run rose $&wake clock periods after pd fell"
 end
-if run_on_b - done_at_a gt 100n or done_at_b le gate_off_b
-  let fault = 1
+if abs(ptat_count - 64) gt 0.5 or ref_count lt 16 or gate_off le gate_on
+  echo "Error: whole bench: the gate held $&ptat_count PTAT periods, not 64"
 end
-if code_a lt 1 or code_b lt 1 or supply_ua le 0
-  let fault = 1
+if done_at le gate_off or run_off le run_on or code_out lt 1 or supply_ua le 0
+  echo "Error: whole bench: the conversion did not end with done"
 end
-if fault eq 1
-  echo "Error: whole bench: the two conversions did not run as planned"
+if pd_end le vth or end_at le done_at
+  echo "Error: whole bench: pd was not high again after done"
 end
+if pd_and_run gt 0
+  echo "Error: whole bench: pd and run were high together"
+end
+let sequence_held = (pd_before gt vth) and (pd_fall gt start_at) and (wake ge wake_periods - 0.5) and (abs(ptat_count - 64) lt 0.5) and (ref_count ge 16) and (gate_off gt gate_on) and (done_at gt gate_off) and (run_off gt run_on) and (code_out ge 1) and (supply_ua gt 0) and (pd_end gt vth) and (end_at gt done_at) and (pd_and_run eq 0)
 
-echo "ptat_periods_a = $&ptat_count_a"
-echo "ptat_periods_b = $&ptat_count_b"
-echo "code_a = $&code_a"
-echo "code_b = $&code_b"
-echo "predicted_a = $&predicted_a"
-echo "predicted_b = $&predicted_b"
-echo "code_error = $&code_error"
-echo "supply_ua = $&supply_ua"
+let wake_us = (run_on - pd_fall)*1e6
+let end_us  = end_at*1e6
+echo "wake_us = $&wake_us"
+echo "ptat_periods = $&ptat_count"
+echo "ref_periods = $&ref_count"
+echo "end_us = $&end_us"
+echo "time_points = $&points"
+if sequence_held
+  echo "code = $&code_out"
+  echo "predicted = $&predicted"
+  echo "code_error = $&code_error"
+  echo "supply_ua = $&supply_ua"
+else
+  echo "Error: whole bench: the sequence did not run as planned"
+end
 .endc
 
 .end
