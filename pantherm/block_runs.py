@@ -7,8 +7,8 @@ from pathlib import Path
 
 from pantherm.model import fit_half_law
 from pantherm.periods import WaveformError, period_ratio, read_wrdata
-from pantherm.sim import (DISCARD, PERIODS, SimulationError, bias_guesses, log_figures,
-                          run_ngspice, stop_block, stop_time, trim_sources)
+from pantherm.sim import (DISCARD, PERIOD_RELTOL, PERIODS, SimulationError, bias_guesses,
+                          log_figures, run_ngspice, stop_block, stop_time, trim_sources)
 
 # Thevenin resistance of each string as its converter sees it
 VPTAT_RESISTANCE = "73k"
@@ -105,6 +105,8 @@ def ramp_deck(header, netlist, temp, vdd, vddd, code, input_ptat, input_ref, dat
             raise ValueError(f"{label} converter input {value!r} V is outside 0.3 to 1.5 V")
     return f"""pantherm ramp_pair half periods, inputs {input_ptat:.6f} V and {input_ref:.6f} V
 {_bias(header, netlist, temp, vdd, vddd, code)}
+.option reltol={PERIOD_RELTOL:g}
+
 * converter inputs
 vinput_ptat input_ptat_source 0 {input_ptat:.7f}
 rinput_ptat input_ptat_source vptat {VPTAT_RESISTANCE}

@@ -169,3 +169,11 @@ def test_run_priority(monkeypatch, tmp_path, nice, prefix):
     assert commands[0][:len(prefix)] == prefix
     assert (tmp_path / ".spiceinit").read_text().strip()
     assert not list(tmp_path.glob(".spiceinit.*"))
+
+
+def test_period_runs_set_their_tolerance_after_the_header():
+    from pantherm.block_runs import ramp_deck, string_deck
+    for deck in (period_deck("h.spice", "n.spice", 27, 3.3, 1.2, 16, "run.dat"),
+                 ramp_deck("h.spice", "n.spice", 27, 3.3, 1.2, 16, 0.73, 1.05, "run.dat")):
+        assert deck.index(".option reltol=0.0003") > deck.index(".include h.spice")
+    assert "reltol" not in string_deck("h.spice", "n.spice", 27, 3.3, 1.2, 16)
