@@ -3,11 +3,16 @@ pantherm osc: oscillator periods at trim codes 0 and 31
 * osc.sp    converter periods, fastest clock and largest mu
 * ==============================================================================
 * The operating point is taken with run low, so the bandgap has settled and
-* every ramp sits at ground. Run then rises once, the first 2 us are dropped
-* (five time constants of the VIN decoupling) and four full periods of each
-* oscillator are timed.
+* every ramp sits at ground. Run then rises once and the first 2 us are dropped
+* (five time constants of the VIN decoupling). The code-0 run times two full
+* periods of each oscillator, which give the fastest clock and the reference
+* period of the largest mu to better than 2e-4 of four. The code-31 run times
+* four PTAT periods, the window over which the VPTAT shift is averaged.
 
 .include $ROOT/blocks/pantherm_analog.spice
+
+* the period runs' relative tolerance (pantherm/sim.py)
+.option reltol=3e-4
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -49,8 +54,9 @@ CREF   osc_ref  0 10f
 * ------------------------------------------------------------------------------
 * End of each run
 * ------------------------------------------------------------------------------
-* Rising edges after 2 us are counted to five, which covers the nine crossings
-* timed below, and each run stops once the clocks that it times are counted.
+* Rising edges after 2 us are counted, to three on both clocks for the five
+* crossings of the code-0 run and to five on the PTAT clock for the nine of the
+* code-31 run. Each run stops once the clocks that it times are counted.
 VWIN   window   0 PWL(0 0 2u 0 2.001u {vddd})
 .model edge_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
 .model stop_bridge dac_bridge out_low=0 out_high=1 out_undef=0
@@ -63,37 +69,38 @@ AHOLD  d_window d_hold count_inv
 APTAT0 d_ptat_n0 d_ptat    null d_hold d_ptat_b0 d_ptat_n0 count_flop
 APTAT1 d_ptat_n1 d_ptat_n0 null d_hold d_ptat_b1 d_ptat_n1 count_flop
 APTAT2 d_ptat_n2 d_ptat_n1 null d_hold d_ptat_b2 d_ptat_n2 count_flop
+APTAT3 [d_ptat_b0 d_ptat_b1] d_ptat_three count_and
 APTAT5 [d_ptat_b0 d_ptat_b2] d_ptat_five count_and
+APTATL d_window d_ptat_three null d_hold d_ptat_third d_ptat_short count_flop
 APTATK d_window d_ptat_five null d_hold d_ptat_full d_ptat_open count_flop
 
 AREF0  d_ref_n0 d_ref    null d_hold d_ref_b0 d_ref_n0 count_flop
 AREF1  d_ref_n1 d_ref_n0 null d_hold d_ref_b1 d_ref_n1 count_flop
-AREF2  d_ref_n2 d_ref_n1 null d_hold d_ref_b2 d_ref_n2 count_flop
-AREF5  [d_ref_b0 d_ref_b2] d_ref_five count_and
-AREFK  d_window d_ref_five null d_hold d_ref_full d_ref_open count_flop
+AREF3  [d_ref_b0 d_ref_b1] d_ref_three count_and
+AREFK  d_window d_ref_three null d_hold d_ref_third d_ref_short count_flop
 
-ABOTH  [d_ptat_full d_ref_full] d_both_full count_and
-ADONE  [d_ptat_full d_both_full] [ptat_counted both_counted] stop_bridge
+ABOTH  [d_ptat_third d_ref_third] d_both_third count_and
+ADONE  [d_ptat_full d_both_third] [ptat_counted both_counted] stop_bridge
 
 .control
 save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src) both_counted ptat_counted
 
 * ------------------------------------------------------------------------------
-* Four full periods after the first 2 us, code 0 then code 31
+* Periods after the first 2 us, two at code 0, then four at code 31
 * ------------------------------------------------------------------------------
 * One code a run keeps the matrix to one macro. The code-0 run stops once both
-* clocks are counted, at the latest at 12 us, which the slowest VREF clock (2 us
+* clocks are counted, at the latest at 10 us, which the slowest VREF clock (2.1 us
 * a period at ss and -40 C) needs. VREF does not depend on the code, so the
 * code-31 run times only the PTAT clock. A failed measure leaves its vector
 * undefined, so the figures below cannot be formed and the run is void.
 stop when v(both_counted) > 0.5
-tran 10n 12u
+tran 10n 10u
 meas tran p0_start when v(osc_ptat)=v(half) cross=1 td=2u
-meas tran p0_end   when v(osc_ptat)=v(half) cross=9 td=2u
+meas tran p0_end   when v(osc_ptat)=v(half) cross=5 td=2u
 meas tran r0_start when v(osc_ref)=v(half)  cross=1 td=2u
-meas tran r0_end   when v(osc_ref)=v(half)  cross=9 td=2u
-let tp0 = (p0_end - p0_start) / 4
-let tr0 = (r0_end - r0_start) / 4
+meas tran r0_end   when v(osc_ref)=v(half)  cross=5 td=2u
+let tp0 = (p0_end - p0_start) / 2
+let tr0 = (r0_end - r0_start) / 2
 meas tran vptat0 avg v(xana.vptat) from=p0_start to=p0_end
 meas tran vref0  avg v(xana.vref)  from=r0_start to=r0_end
 let vhigh = v(vddd_src)[0]
