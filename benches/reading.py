@@ -43,7 +43,11 @@ def main():
 
     soak = measure_mu(header, netlist, folder, "soak", SOAK_TEMP, SOAK_VDD, SOAK_VDDD, CENTRE_CODE)
     code = trim_code(soak["mu"], CENTRE_CODE, DESIGN)
-    read = measure_mu(header, netlist, folder, "read", temp, vdd, vddd, code)
+    # At the soak's own condition and code the reading is the same simulation.
+    if (temp, vdd, vddd, code) == (SOAK_TEMP, SOAK_VDD, SOAK_VDDD, CENTRE_CODE):
+        read = soak
+    else:
+        read = measure_mu(header, netlist, folder, "read", temp, vdd, vddd, code)
 
     print(f"trim_code = {code}")
     print(f"mu = {read['mu']:.7f}")

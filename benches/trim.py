@@ -32,7 +32,11 @@ def main():
 
     code, outside = bench_code(untrimmed["mu"], CENTRE_CODE, DESIGN)
     print(f"out_of_range = {int(outside)}")
-    trimmed = measure_mu(header, netlist, folder, "trimmed", temp, vdd, vddd, code)
+    # At code 16 the trimmed part is the same simulation as the untrimmed one.
+    if code == CENTRE_CODE:
+        trimmed = untrimmed
+    else:
+        trimmed = measure_mu(header, netlist, folder, "trimmed", temp, vdd, vddd, code)
     print(f"code = {code}")
     print(f"residual_c = {residual_c(trimmed['mu'], DESIGN):.4f}")
     return 0
