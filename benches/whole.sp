@@ -45,7 +45,7 @@ RT0    t0 0 10k
 * The clock is a smooth source with edges of about 3 ns (10 to 90%), so it
 * sets no breakpoints. A pulse source puts two on every edge, and each one
 * restarts the integration with a short step (about ten time points an edge),
-* and a dac_bridge clock cost 11% more points in conversion than this one. The
+* and a dac_bridge clock cost 13% more points in conversion than this one. The
 * logic sees each edge at the first time point past the threshold, at most one
 * 10 ns step late, which moves no decision of the clk domain because every
 * input from the analog is synchronised.
@@ -118,7 +118,7 @@ AENDB  [d_done2] [finished] end_bridge
 save v(osc_ptat) v(osc_ref) v(start) v(run) v(pd) v(done) v(gate) v(code) v(finished)
 +    i(vdda) i(vddd)
 * The latest end allows the slowest conversion (ss and -40 C, 1.15 us a PTAT
-* period) with a fifth to spare.
+* period, about 112 us in all) with 40% to spare.
 stop when v(finished) > 0.5
 tran 10n 160u
 
