@@ -220,6 +220,13 @@ fix, block by block.
    call. Three scratch runs that called it at once gave one ngspice run a half-written file
    ('unknown subckt'). A parallel caller must call it once before its workers start, as
    tools/fit_constants.py does. The sign-off benches use the header that signoff writes.
+   The model bench's three period runs of one point share a folder, so run_ngspice
+   replaces .spiceinit whole and never leaves it half-written for a run that starts.
+
+4.18 Planted fault no longer applied
+   The power-down port added PD to the bandgap line of pantherm_analog, which the patch of
+   the swapped top-level trim pins holds as context, so the patch failed to apply and the
+   fault aimed at model_agreement could not run. The patch now carries the new line.
 
 5 Open failures
 ===============
@@ -263,6 +270,72 @@ fix, block by block.
    the model bench (nine points of about 5.3 CPU minutes) and its planted fault, which
    reruns all nine points, so it took 3771 s. Not mended.
 
+   With power-down between conversions, each whole-circuit run now holds one test-mode
+   conversion in the product's sequence: reset with pd high, one start, the wait of 512
+   clock periods with pd low and run low, the conversion, and done with pd high again,
+   two clock periods before the run stops. The runs were made on a shared machine where a
+   period run took 1.6 times as long as in the clean-clone CI (186 s at tt and 27 C against
+   about 112 s). There the run took 1377 s of CPU at tt (code error -0.036 count, supply
+   110.7 uA) and 1610 s at ff_hot (65,145 time points, code error -0.024 count). Scaled,
+   that is about 14 and 16.5 CPU minutes in CI against about 26.5 and 28.4 for two
+   conversions. The run at ss_cold was not made.
+
+   The host clock reached the logic through a d_osc and a dac_bridge with 2 ns ramps. In
+   scratch runs from reset to 12 us into the conversion at tt, that clock gave 200 time
+   points a microsecond in the wait, where the analog is quiet, and 931 in the conversion.
+   A pulse source gave 476 and 1152, because each of its breakpoints restarts the
+   integration with a short step. A smooth source (the tanh of a cosine, edges of about
+   3 ns) behind the same 100 ohm gives 100 and 827, which in the wait is the 10 ns step
+   limit alone. The three runs took 374, 444 and 334 s of CPU. The bench now uses the
+   smooth source, so the logic sees each edge up to one 10 ns step late, which no decision
+   of the clk domain depends on.
+
+   The model bench now runs the transistor period run beside its two ramp_pair runs, which
+   go at nice 19, so a point takes about a third of its serial time when cores are idle and
+   no more than its serial time when they are not. Its CPU time is unchanged. At tt the
+   three points took 1295 s of CPU in 454 s (model_agreement 0.136, 0.072 and 0.057 C at
+   -40, 27 and 125 C). The fault aimed at model_agreement gains the same.
+
+   A relative tolerance of 3e-4 in the period decks (pantherm_analog, ramp_pair and the osc
+   bench), against 1e-4 before, moved mu by -1.45e-5 at tt and 27 C, -1.50e-5 at ss and
+   -40 C and -0.43e-5 at ff and 125 C, and cut the CPU time of a period run by 22, 23 and
+   27%. Any change to the period runs had to keep mu within 3e-5 of the runs at 1e-4 (0.013
+   C at A = 430 C) at those three points. The shift is nearly common to all three, so a
+   refit of the constants takes up most of it. Kept, and the constants must be refit on
+   the merged design.
+
+   Shorter windows were judged against the same tolerance on one long run at each of the
+   three points, whose edges give every window at once. Two periods after 2 us moved mu by
+   -7.1e-5, -1.2e-4 and -4.0e-5 for runs 36, 36 and 31% shorter. Four periods after 1 us
+   moved it by -1.3e-4, -2.1e-4 and -4.1e-5 for 0, 18 and 15% shorter, because the first
+   periods after run rises are not yet settled. Three reference periods, with the PTAT clock
+   timed over the same window, moved it by -3.4e-5, -4.9e-5 and -1.2e-5 for 18, 18 and 15%
+   shorter. None holds the tolerance at all three points, so the period runs keep a 2 us
+   discard and four periods. The same runs show that mu is still settling after 2 us: the
+   four-period ratio lies -7.3e-5, -1.1e-5 and -2.0e-4 from the count ratio over the whole
+   run after 3 us, which at ff and 125 C is about 0.09 C.
+
+   The osc bench now times two periods at code 0, which give the fastest clock and the
+   reference period of mu_max, and keeps four PTAT periods at code 31, the window of its
+   VPTAT shift. At tt, fmax held at 1.0739 and 1.0348 MHz, mu_max moved by -1.3e-4 at -40 C
+   and +1.6e-5 at 125 C (0.9552), and the VPTAT shift by 1e-4 of a percentage point. The
+   delay extrapolated from the two codes moved by +1.9 and +1.4 ns, a small difference of
+   two periods that no row judges. The two runs took 467 s of CPU against 752 s. Two periods
+   at code 31 as well saved another 22 s and moved the VPTAT shift from -0.047 to -0.071%,
+   so they were not kept.
+
+   The trim bench reuses its untrimmed run when the code stays at 16, and the reading bench
+   its soak run at tt and 27 C, because the second run would be the same simulation. This
+   saves one of the 18 reading runs and about one trim sample in eight (one of the two at
+   tt here). The sign-off of the drawn ramp_pair now runs beside the macro's, so it no
+   longer waits for the macro's faults.
+
+   From the CPU times of the last clean-clone CI, scaled by the measured ratios, the rows
+   now hold about 200 CPU minutes (25 minutes on 8 cores), the fault phase about 7.5
+   minutes (nine model points two at a time, each about 1.5 minutes) and the build and
+   pytest about a minute, so a clean-clone CI is expected near 34 minutes against the 30
+   minute aim. This was not run. Not mended.
+
 5.4 Timestep too small is a NaN iterate
    A period run with trtol of 3 or more, reltol of 1e-3 or trapezoidal integration stops
    with 'timestep too small' at a comparator edge, naming an npn13G2 unit of the bandgap.
@@ -283,6 +356,15 @@ fix, block by block.
    not used. The runs keep trtol=1. A cure needs voltage limiting in the kit's PSP103
    build, an impact-ionization model that stays finite, or ngspice restarting a failed
    step from the last accepted solution. Not mended.
+
+5.5 Whole-circuit run starts biased
+   d_cosim gives every output of the logic a low level at the operating point, before a
+   clock edge has carried the reset into the flops, so the whole-circuit run starts with pd
+   low and the analog biased. pd rises at the first clock edge, 15 ns in, and the start
+   follows 2 us later. While PD drives nothing in the macro this changes no figure. With
+   the power-down circuits the conversion starts from 2 us of power-down and not from a
+   long one, so the whole-circuit run does not show the slowest wake-up.
+   Not mended.
 
 6 Layout
 ========
