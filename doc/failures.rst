@@ -301,8 +301,12 @@ fix, block by block.
    -40 C and -0.43e-5 at ff and 125 C, and cut the CPU time of a period run by 22, 23 and
    27%. Any change to the period runs had to keep mu within 3e-5 of the runs at 1e-4 (0.013
    C at A = 430 C) at those three points. The shift is nearly common to all three, so a
-   refit of the constants takes up most of it. Kept, and the constants must be refit on
-   the merged design.
+   refit of the constants takes up most of it. With the constants of the runs at 1e-4, the
+   reading bench at tt gave +0.408, -0.369 and +0.413 C at -40, 27 and 125 C, and the trim
+   bench at tt gave residuals of -0.170 and +0.000 C for two samples. A refit (make
+   constants) gave mu_target 0.7035670, step 0.0016586, delay share 0.0321595 and the line
+   430.129·mu - 275.989 C with a worst error of 0.414 C, against 0.415 C. Kept, and the
+   constants must be refit on the merged design.
 
    Shorter windows were judged against the same tolerance on one long run at each of the
    three points, whose edges give every window at once. Two periods after 2 us moved mu by
@@ -322,7 +326,8 @@ fix, block by block.
    delay extrapolated from the two codes moved by +1.9 and +1.4 ns, a small difference of
    two periods that no row judges. The two runs took 467 s of CPU against 752 s. Two periods
    at code 31 as well saved another 22 s and moved the VPTAT shift from -0.047 to -0.071%,
-   so they were not kept.
+   and a 1 us discard with two periods at both codes moved it to -0.110%, so neither was
+   kept.
 
    The trim bench reuses its untrimmed run when the code stays at 16, and the reading bench
    its soak run at tt and 27 C, because the second run would be the same simulation. This
