@@ -2,12 +2,13 @@
 # block_runs.py    block runs that feed the real-number model
 # ==============================================================================
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from pantherm.model import fit_half_law
 from pantherm.periods import WaveformError, period_ratio, read_wrdata
-from pantherm.sim import (DISCARD, PERIODS, SimulationError, bias_guesses, log_figures,
-                          run_ngspice, stop_block, stop_time, trim_sources)
+from pantherm.sim import (DISCARD, PERIOD_RELTOL, PERIODS, SimulationError, bias_guesses,
+                          log_figures, run_ngspice, stop_block, stop_time, trim_sources)
 
 # Thevenin resistance of each string as its converter sees it
 VPTAT_RESISTANCE = "73k"
@@ -104,6 +105,8 @@ def ramp_deck(header, netlist, temp, vdd, vddd, code, input_ptat, input_ref, dat
             raise ValueError(f"{label} converter input {value!r} V is outside 0.3 to 1.5 V")
     return f"""pantherm ramp_pair half periods, inputs {input_ptat:.6f} V and {input_ref:.6f} V
 {_bias(header, netlist, temp, vdd, vddd, code)}
+.option reltol={PERIOD_RELTOL:g}
+
 * converter inputs
 vinput_ptat input_ptat_source 0 {input_ptat:.7f}
 rinput_ptat input_ptat_source vptat {VPTAT_RESISTANCE}
@@ -135,14 +138,14 @@ quit
 
 
 def measure_half_periods(header, netlist, folder, name, temp, vdd, vddd, code,
-                         input_ptat, input_ref, periods=PERIODS):
+                         input_ptat, input_ref, periods=PERIODS, nice=0):
     """Half period of each converter at the given inputs, in seconds."""
     data_file = Path(folder) / f"{name}.dat"
     if data_file.exists():
         data_file.unlink()
     deck = ramp_deck(header, netlist, temp, vdd, vddd, code, input_ptat, input_ref,
                      data_file, periods)
-    run_ngspice(deck, folder, name)
+    run_ngspice(deck, folder, name, nice)
     try:
         data = read_wrdata(data_file)
         period_ptat, period_ref, _ = period_ratio(
@@ -156,17 +159,28 @@ def measure_half_periods(header, netlist, folder, name, temp, vdd, vddd, code,
 # Model figures
 # ------------------------------------------------------------------------------
 
-def block_figures(header, netlist, folder, temp, vdd, vddd, code, prefix=""):
-    """VPTAT, VREF and each converter's half-period law at one condition."""
+def block_figures(header, netlist, folder, temp, vdd, vddd, code, prefix="", nice=None):
+    """VPTAT, VREF and each converter's half-period law at one condition.
+
+    With nice set, the two ramp_pair runs go side by side at that niceness.
+    """
     strings = measure_strings(header, netlist, folder, f"{prefix}strings",
                               temp, vdd, vddd, code)
     vptat, vref = strings["vptat"], strings["vref"]
 
     # PTAT converter low and REF converter high, then the other way round
-    direct = measure_half_periods(header, netlist, folder, f"{prefix}ramp_direct",
-                                  temp, vdd, vddd, code, vptat, vref)
-    swapped = measure_half_periods(header, netlist, folder, f"{prefix}ramp_swapped",
-                                   temp, vdd, vddd, code, vref, vptat)
+    runs = ((f"{prefix}ramp_direct", vptat, vref), (f"{prefix}ramp_swapped", vref, vptat))
+
+    def half_periods(run):
+        name, input_ptat, input_ref = run
+        return measure_half_periods(header, netlist, folder, name, temp, vdd, vddd, code,
+                                    input_ptat, input_ref, nice=nice or 0)
+
+    if nice is None:
+        direct, swapped = (half_periods(run) for run in runs)
+    else:
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            direct, swapped = pool.map(half_periods, runs)
 
     a_ptat, b_ptat = fit_half_law((vptat, direct[0]), (vref, swapped[0]))
     a_ref, b_ref = fit_half_law((vref, direct[1]), (vptat, swapped[1]))
