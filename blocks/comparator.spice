@@ -58,4 +58,15 @@ XM8   O2   P1   VDDA VDDA sg13_hv_pmos w=0.45u l=0.45u
 XMON  OUT  O2   VSS  VSS  sg13_hv_nmos w=0.3u  l=0.45u
 XMOP  OUT  O2   VDDA VDDA sg13_hv_pmos w=0.6u  l=0.45u
 
+* ------------------------------------------------------------------------------
+* Power-down hold
+* ------------------------------------------------------------------------------
+* With the tail off, only the leakage of XM6 and XM8 sets O2, which can drift
+* to mid-rail and draw crossbar current in the output inverter. XMPD holds O2
+* at VDDA while EN (RUNH) is low, so OUT stays low as in idle. EN is low
+* whenever pd is high, and in idle with the bias on O2 is already high (ramp at
+* ground on INP), so XMPD never fights the second stage. OUT is not forced,
+* because that would fight the output inverter. Minimum size keeps O2 light.
+XMPD  O2   EN   VDDA VDDA sg13_hv_pmos w=0.3u  l=0.45u
+
 .ends comparator

@@ -62,6 +62,7 @@ XM7    ph  0.3  0.45  P1    P1    VDDA  1
 XM8    ph  0.45 0.45  O2    P1    VDDA  1
 XMON   nh  0.3  0.45  CMP   O2    VSS   1
 XMOP   ph  0.6  0.45  CMP   O2    VDDA  1
+XMPD   ph  0.3  0.45  O2    RUNH  VDDA  1
 """
 
 CONVERTER = """
@@ -438,6 +439,10 @@ class Top:
         box(self.cell, layer + "pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.cell.shapes(LI[layer + "text"]).insert(pya.DText(net, pya.DTrans(x, y)))
 
+    def name(self, net, x, y, layer="m3"):
+        """Text alone, so the net keeps its schematic name but is no port."""
+        self.cell.shapes(LI[layer + "text"]).insert(pya.DText(net, pya.DTrans(x, y)))
+
 
 # ------------------------------------------------------------------------------
 # MIM capacitors
@@ -518,7 +523,7 @@ def converter_block():
                                    "XTAN", "XTVPN", "XDNN", "XDPN", "XTVNN", "XTBN",
                                    "XRA", "XRB"])], pmos=False, x=x)
     pmos_end = block.row([("TAIL", ["~XM1", "XM1", "XM2", "XM2", "XM1", "~XM1"]),
-                          ("VDDA", ["XM7", "XM8", "XMOP",
+                          ("VDDA", ["XM7", "XM8", "XMPD", "XMOP",
                                     "XTAP", "XTVPP", "XDNP", "XDPP", "XTVNP", "XTBP",
                                     "XSA", "XSB"])], pmos=True, x=x)
     x = max(nmos_end, pmos_end)
@@ -644,6 +649,12 @@ def main():
     for port in ("VDDA", "VDDD", "VSS", "VBP", "VBPC", "VPTAT", "VREF", "RUN", "OSC_PTAT", "OSC_REF"):
         (net, y), (lo, hi) = next(item for item in spans.items() if item[0][0] == port)
         top.label(port, (lo + hi) / 2, y)
+
+    # Under a layout fault the extraction matches nothing, and a bench reaches an
+    # inner net only by a name in the top cell. The power-down bench holds O2.
+    for net, text in (("P.O2", "XCONVP/XCMP/O2"), ("R.O2", "XCONVR/XCMP/O2")):
+        (net, y), (lo, hi) = next(item for item in spans.items() if item[0][0] == net)
+        top.name(text, (lo + hi) / 2, y)
 
     path = os.environ.get("RAMP_PAIR_GDS", "build/gds/ramp_pair.gds")
     os.makedirs(os.path.dirname(path), exist_ok=True)
