@@ -36,12 +36,23 @@ XR1   X2   VBE2 VSS  rppd w=2u l=348.5u
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* With the core off the keeper stack holds SU low and XMSI pushes current into
-* VBN. Once the core runs the sense copy lifts SU to VDDA and XMSI is off. The
-* keeper then carries about 0.25 uA. XMSI is 4u wide because at 1u the macro
-* took 20.4 us to settle at ff, 3.0 V and 125 C.
-XMSS  SU   VBP  VDDA VDDA sg13_hv_pmos w=4u l=8u
-XMSK1 SU   VDDA K1   VSS  sg13_hv_nmos w=0.3u l=50u
+* With the core off the keeper stack holds SU low. XMSI then pushes current
+* into VBN, and XMSP pulls VBPC down, which drags VBP after it through RB. Once
+* the core runs the sense device lifts SU to VDDA, both injectors are off and
+* the keeper carries about 0.25 uA.
+* VBP is the slow node of the core (about 8 pF of gate on a diode of about
+* 6 uS, slowed by the positive loop to a settling constant of about 3 us), so
+* the core must be close to its final current when the injectors let go.
+* XMSS is a quarter copy, so SU rises only at about a quarter of the final
+* current at ff, 3.0 V and 125 C, and XMSS still holds SU against the keeper
+* with 40% margin at ss, 3.6 V and -40 C. After the hand-over VBPC takes its
+* charge back through RB, which carries VBP further. The injector sizes
+* balance the overshoot that this gives in the cold against the early
+* hand-over in the heat. XPSK opens the keeper in power-down, and the stack,
+* whose gates stay at VDDA, then holds its own nodes at VSS.
+XMSS  SU   VBP  VDDA VDDA sg13_hv_pmos w=1u l=8u
+XPSK  KT   PDH  SU   VDDA sg13_hv_pmos w=1u l=0.45u
+XMSK1 KT   VDDA K1   VSS  sg13_hv_nmos w=0.3u l=50u
 XMSK2 K1   VDDA K2   VSS  sg13_hv_nmos w=0.3u l=50u
 XMSK3 K2   VDDA K3   VSS  sg13_hv_nmos w=0.3u l=50u
 XMSK4 K3   VDDA K4   VSS  sg13_hv_nmos w=0.3u l=50u
@@ -49,7 +60,38 @@ XMSK5 K4   VDDA K5   VSS  sg13_hv_nmos w=0.3u l=50u
 XMSK6 K5   VDDA K6   VSS  sg13_hv_nmos w=0.3u l=50u
 XMSK7 K6   VDDA K7   VSS  sg13_hv_nmos w=0.3u l=50u
 XMSK8 K7   VDDA VSS  VSS  sg13_hv_nmos w=0.3u l=50u
-XMSI  VBN  SU   VDDA VDDA sg13_hv_pmos w=4u l=1u
+XMSI  VBN  SU   VDDA VDDA sg13_hv_pmos w=2u l=1u
+XMSN  SUN  SU   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XMSM  SUN  SU   VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XMSP  VBPC SUN  VSS  VSS  sg13_hv_nmos w=0.5u l=4u
+
+* ------------------------------------------------------------------------------
+* Power-down level-up, VDDD to VDDA
+* ------------------------------------------------------------------------------
+* The same latch as the run level-up of ramp_pair. PDH is high in power-down,
+* PDHB low.
+XNDA  PDLB PD   VSS  VSS  sg13_hv_nmos w=2u   l=0.5u
+XNDB  PDL  VDDD PD   VSS  sg13_hv_nmos w=2u   l=0.5u
+XPDA  PDLB PDL  VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XPDB  PDL  PDLB VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XNDH  PDH  PDLB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XPDH  PDH  PDLB VDDA VDDA sg13_hv_pmos w=1u   l=0.45u
+XNDL  PDHB PDH  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XPDL  PDHB PDH  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u
+
+* ------------------------------------------------------------------------------
+* Power-down switches
+* ------------------------------------------------------------------------------
+* VBP and VBPC at VDDA turn off every PTAT copy of the three blocks, VBN and
+* VBNC at VSS the NMOS pair, and SU at VDDA both injectors. The zero-current
+* state that they leave is the one that the start-up branch lifts after a
+* supply ramp. Each switch is 1u/1u and leaks about 25 pA at ff and 125 C,
+* under 1e-5 of the current in the node that it joins.
+XPVBP VBP  PDHB VDDA VDDA sg13_hv_pmos w=1u l=1u
+XPVBC VBPC PDHB VDDA VDDA sg13_hv_pmos w=1u l=1u
+XPVSU SU   PDHB VDDA VDDA sg13_hv_pmos w=1u l=1u
+XNVBN VBN  PDH  VSS  VSS  sg13_hv_nmos w=1u l=1u
+XNVBC VBNC PDH  VSS  VSS  sg13_hv_nmos w=1u l=1u
 
 * ------------------------------------------------------------------------------
 * Q1 (16) and Q2 (128), common centroid, 12 x 12
