@@ -175,7 +175,7 @@ endef
 # each block's shortest benches at the crossings of the ranges
 crossings: rtl layout
 	$(call record,crossings,Shortest benches at the crossings of the ranges,\
-	  $(SIGNOFF) sim -j 6 $(RECORDS) drift startup trim_steps osc --corner $(CROSSINGS) --samples 0)
+	  $(SIGNOFF) sim -j 6 $(RECORDS) drift startup wake_time pd_current trim_steps osc --corner $(CROSSINGS) --samples 0)
 
 # 16 mismatch samples trimmed at 27 C and read at -40 and 125 C
 spread: rtl layout
