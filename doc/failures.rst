@@ -70,6 +70,26 @@ fix, block by block.
    It is off once the core runs, with under 0.001 uA left, but it moves the constants in
    their seventh digit, so they were refit.
 
+1.10 Start-up set by the VBP pole and an early hand-over
+   The crossings record gave a settle time of 18.05 us at ff, 3.0 V and 125 C. VBP is the
+   slow node of the core: about 8 pF of gate (4.1 pF of XMP1, 3.1 pF of the 24 copies) on
+   the 5.7 uS of the MP2 diode, slowed by the positive loop, settles with a time constant
+   of about 3.4 us there. The injector let go once the full-copy sense carried the 0.17 uA
+   of the keeper, with the core at about 30% of its final current, and it reached VBP only
+   through MN2, whose current R1 holds near 6.5 uA. The core then took 14 us to settle by
+   itself. A quarter-copy sense alone gave 14.2 us, removing the bias decoupling alone 16.7
+   us, and a quarter-copy sense with a direct pull on VBP 15.0 to 16.8 us, because the
+   hand-over there still comes at about a quarter of the current. A strong pull on VBPC
+   with the 4u injector overshot the core current to 2.6 times its final value at ss, 3.6 V
+   and -40 C (scratch runs). The sense XMSS is now a quarter copy, a second injector XMSP
+   pulls VBPC while SU is low, and XMSI is 2u wide. The start-up bench gives 10.93, 9.35
+   and 7.77 us at tt, ss_cold and ff_hot and 9.70 to 11.72 us at the four crossings, and
+   the wake-up bench 8.21 to 11.04 us at the same seven corners (ramp_pair extracted). The
+   supply current with run low at tt is 122.98 uA as before and with run high 110.68
+   against 110.66 uA (scratch run of the macro with run high). The planted start-up fault,
+   which opened only the drain of XMSI, would now leave XMSP to start the core (17.2 us at
+   ff, 3.0 V and 125 C in a scratch run), so it opens both.
+
 2 Converters
 ============
 
@@ -102,6 +122,18 @@ fix, block by block.
    five. Over 50 mismatch samples at each corner the comparator bench gives at most
    0.182 mV of hysteresis (ss_cold, of which about 0.08 mV is the delay at the 10 mV/us
    sweep) and 3.33 to 4.11 ns of delay (comparator bench, schematic).
+
+2.6 Comparator second stage floating in power-down
+   With the tail copies off, O2 is set only by the leakage of XM6 and XM8. ramp_pair with
+   its bias at VDDA, its inputs at ground and O2 started at mid-rail drew 53.8 uA at tt
+   after 2 us, with O2 still at 1.65 V (scratch run). XMPD, a minimum PMOS on O2 whose
+   gate is the converter's RUNH, now holds O2 at VDDA while run is low. The power-down
+   bench of ramp_pair then reads 2.3, 1.9 and 61 nA at tt, ss_cold and ff_hot, and 34 to
+   82 uA with the hold drawn on P1 instead (signoff run of signoff/ramp_pair.toml,
+   extracted). The extra load on O2 lengthens each half period by about 0.6 ns and moves
+   mu from 0.703581 to 0.703781 at tt and 27 C (one period run), while the power-down
+   switches of the bandgap alone move it by 1e-6. The constants take the shift up when
+   they are refit.
 
 3 Logic
 =======
@@ -220,6 +252,13 @@ fix, block by block.
    call. Three scratch runs that called it at once gave one ngspice run a half-written file
    ('unknown subckt'). A parallel caller must call it once before its workers start, as
    tools/fit_constants.py does. The sign-off benches use the header that signoff writes.
+
+4.18 Inner nets of the extracted ramp_pair from a macro deck
+   signoff renames a probe such as v(xdut.x1.n) to the flat net of an extraction only
+   where the deck instantiates the drawn cell itself. The power-down bench, which
+   instantiates pantherm_analog, stopped with '.ic syntax error' on
+   v(xana.xramp.xconvp.xcmp.o2). It names the flat net (xana.xramp.xconvp_xcmp_o2), which
+   exists only in the extraction, so that bench cannot run with --schematic.
 
 5 Open failures
 ===============
