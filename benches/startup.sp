@@ -3,7 +3,7 @@ pantherm startup: VREF settling of the whole macro after a 1 us supply ramp
 * startup.sp    start-up of pantherm_analog from zero supplies
 * ==============================================================================
 * The whole macro is started, so VBP and VBPC carry every PTAT copy and their
-* wiring. Run stays low, as after power-up.
+* wiring. Run and pd stay low, as after power-up.
 
 .include $ROOT/blocks/pantherm_analog.spice
 
