@@ -288,7 +288,7 @@ fix, block by block.
    the swapped top-level trim pins holds as context, so the patch failed to apply and the
    fault aimed at model_agreement could not run. The patch now carries the new line.
 
-4.18 Inner nets of the extracted ramp_pair from a macro deck
+4.19 Inner nets of the extracted ramp_pair from a macro deck
    signoff renames a probe such as v(xdut.x1.n) to the flat net of an extraction only
    where the deck instantiates the drawn cell itself. The power-down bench, which
    instantiates pantherm_analog, stopped with '.ic syntax error' on
