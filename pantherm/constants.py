@@ -8,11 +8,11 @@
 from pantherm.trim import Design
 
 DESIGN = Design(
-    mu_target   = 0.7035814,
-    step        = 0.0016584,
-    delay_share = 0.0322099,
-    slope_c     = 430.1445,
-    offset_c    = -276.0048,
+    mu_target   = 0.7037663,
+    step        = 0.0016586,
+    delay_share = 0.0328539,
+    slope_c     = 430.3413,
+    offset_c    = -276.2185,
 )
 
-# worst error of the reading line over -40 to 125 C: 0.415 C
+# worst error of the reading line over -40 to 125 C: 0.408 C
