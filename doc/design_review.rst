@@ -26,7 +26,9 @@ showed, its severity, what the design does about it and the run or test that cov
        high and leaves it through a two-flop reset synchroniser on its own clock. The clk FSM
        uses a four-phase handshake and accepts start only in idle.
      - Icarus testbench of pantherm_ctrl (back-to-back conversions, start while busy, rst_n
-       mid-conversion), whole bench (two test-mode conversions on transistors).
+       mid-conversion), logic bench around the model (back-to-back conversions, each with
+       its own wake-up wait). The whole bench holds one conversion from reset since
+       power-down was added (section 4, W3).
    * - R2
      - A VREF of 1.17 V is far from the npn13G2 zero-TC point, so the drift is about
        370 ppm/C and the count overflows at 125 C.
@@ -97,8 +99,8 @@ simulated by the readers. Each is entered below with what the project did.
      - Serious
      - done is set and busy dropped only when the FSM enters idle, and done is cleared when
        a start is accepted.
-     - Icarus testbench case that pulses start on the first clock after done; the whole
-       bench gives its second start the same way.
+     - Icarus testbench case that pulses start on the first clock after done, and the
+       logic bench's back-to-back conversions.
    * - S2
      - Two swapped trim bits leave codes 12 to 19 unchanged, so rows that search for the
        best code pass while the trim procedure's code selects the wrong tap.
@@ -221,3 +223,70 @@ and the run or test that covers it.
        0.1 uA.
      - startup row at every corner, and the planted fault startup_disconnected, which must
        make it fail.
+
+4 Review of the drawn converters and of power-down
+==================================================
+
+The landing that drew ramp_pair was run on a clean clone and read with the plan for
+power-down, the corrected reading and the drawn core. The table below holds the findings
+that power-down and the CI budget answer. The others (W2, W4 and W7) are entered with the
+parts that answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - With the tail copies off, O2 of each comparator is set only by leakage and can
+       settle near mid-rail, where the output inverter draws crossbar current. ramp_pair in
+       power-down with O2 started at mid-rail drew 53.8 uA at tt, and O2 stayed at 1.65 V.
+       A 20 us transient from the idle state cannot see it.
+     - Serious
+     - XMPD in each comparator holds O2 at VDDA while RUNH is low, which covers every
+       moment that pd is high. The bandgap pulls VBP, VBPC and SU to VDDA and VBN and VBNC
+       to VSS, and opens the start-up keeper, whose nodes then sit at VSS.
+     - pd_current at every corner, from a transient whose held nodes start at mid-rail;
+       pd_current of ramp_pair alone in signoff/ramp_pair.toml and the planted fault
+       o2_pullup_wrong_node, which must make it fail.
+   * - W3
+     - The wake-up wait counts 512 periods of the 20 MHz host clock, so a whole-circuit run
+       of two conversions adds 1024 wait periods of clock edges, and the ff_hot run, 28.4
+       CPU minutes already, would pass 30 minutes by itself.
+     - Serious for the CI budget
+     - Each whole-circuit run holds one test-mode conversion in the product's sequence,
+       from reset with pd high through one start, the wait with pd low and run low, and
+       the conversion, to done with pd high again. It stops two clocks after done and
+       prints no figure when a step is missing. The host clock is a smooth source behind
+       100 ohm that sets no breakpoints. Back-to-back conversions stay with the logic
+       bench.
+     - whole bench at every corner (whole_typical, whole, supply_current), its pytest
+       cases on known and broken sequences, and the CI time in the design failures,
+       section 5.3.
+   * - W5
+     - The whole bench runs pantherm_ctrl in d_cosim, which draws no supply current, so
+       supply_current holds no logic current. The flow's own power report took every
+       clock at 20 MHz (95 uW slow, 144 uW fast), and at its real activity the ungated clk
+       domain drew 38.5 and 58.2 uW in idle, beside an analog power-down current of under
+       1 uA.
+     - Serious
+     - Two kit clock gates (sg13g2_lgcp_1) clock the clk domain only on the edges where
+       its flops can change. The flow prints the logic's power as estimates at the
+       conversion's activity and in idle, and the datasheet gives the transistor figure,
+       the logic estimate and their sum.
+     - The flow bench's power_convert_uw and power_idle_uw (flow/run_flow.sh), the logic
+       bench's gated-clock checks and the pytest cases of the flow figures.
+   * - W6
+     - The start-up settled in 18.05 us at ff, 3.0 V and 125 C against 20 us. VBP is the
+       slow node of the core (about 8 pF of gate on the MP2 diode, slowed by the positive
+       loop), and the injector let go with the core at about 30% of its current.
+     - Margin
+     - A quarter-copy sense holds the injectors on until the core runs near its final
+       current, a second injector pulls VBPC down, and XMSI is 2 um wide. The current in
+       operation is unchanged (110.68 against 110.66 uA with run high at tt).
+     - startup and wake_time at every corner and crossing (make crossings), and the
+       planted fault startup_disconnected, which now opens both injectors.

@@ -408,6 +408,24 @@ fix, block by block.
    pytest about a minute, so a clean-clone CI is expected near 34 minutes against the 30
    minute aim. This was not run. Not mended.
 
+   The clean-clone CI of commit 56383d4, with power-down in the analog and the logic and
+   every change above, took 4164 s on 8 cores: the macro's rows 3186 s, its faults 914 s,
+   with the sign-off of ramp_pair and the constants check beside them, and 510 minutes of
+   user CPU in all. The fault phase fell from 1506 s as expected. The rows did not, for
+   three causes. First, the period runs on this machine are slower than the scaling
+   assumed: the trim bench's untrimmed deck of that run took 150 s alone at 3e-4 and 161 s
+   alone at 1e-4, against 104 s for the same run at 1e-4 in the period record of commit
+   3a0f739 on the machine of the earlier CI runs, so a period run costs about 1.5 times as
+   much here, and the tolerance of 3e-4 saved 7% alone, not 22%. The trim bench then took
+   135 run-minutes (2.5 minutes a period run), reading 46 and osc 28. Second, the model
+   bench's ramp runs at nice 19 found no idle core while the rows ran, so each model point
+   held its slot for up to 12.9 minutes (90 slot-minutes for nine points, of which the
+   period runs of pantherm_analog were about 27), and the comparator, loop and flow rows
+   started only after them. Third, a whole-circuit run of one conversion took 26 to 30
+   minutes beside eight to eleven other runs, with 59,389 to 65,644 time points at 22 to
+   27 ms a point. The rows are bound by their total work (418 run-minutes over 53
+   minutes, 7.9 runs at a time), not by the longest run. Not mended.
+
 5.4 Timestep too small is a NaN iterate
    A period run with trtol of 3 or more, reltol of 1e-3 or trapezoidal integration stops
    with 'timestep too small' at a comparator edge, naming an npn13G2 unit of the bandgap.

@@ -26,9 +26,9 @@ during 8192 PTAT periods, so the code is 8192·Tp/Tr, and the reading is T = A·
 
 ## 1 Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3a0f739 with
-an empty HOME, on 8 cores, which ran `signoff run signoff/pantherm.toml` (SIGNOFF OPEN)
-and `signoff run signoff/ramp_pair.toml` (SIGNOFF PASS) in 3771 s. ramp_pair is
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 56383d4 with
+an empty HOME, on 8 cores, which ran `signoff run signoff/pantherm.toml` (SIGNOFF PASS)
+and `signoff run signoff/ramp_pair.toml` (SIGNOFF PASS) in 4164 s. ramp_pair is
 simulated as its extracted layout (capacitance only) in every bench of both
 configurations. bandgap and trim are schematic transistor netlists, so signoff labels the
 rows of the macro as schematic. The model rows compare the real-number model, fed by block
@@ -37,72 +37,103 @@ limit is the specification's, and the worst corner is given.
 
 | Row | Bench | Figure, worst over corners | Source | Limit | Status |
 |---|---|---|---|---|---|
-| whole_typical | whole | -0.037 count at tt | ramp_pair extracted | ±1 count | met |
-| whole | whole | -0.037 at tt, +0.024 at ss_cold, -0.024 at ff_hot | ramp_pair extracted | ±1 count | met |
-| supply_current | whole | 110.7 uA at tt, 27 C | ramp_pair extracted | ≤ 160 uA | met |
-| reading_error | reading | +0.53 C at ss_cold, -40 C (all nine points -0.39 to +0.53 C) | ramp_pair extracted | ±3.0 C | met |
-| trim_coverage | trim | -0.25 C at ff_hot sample 5 (24 samples, -0.25 to +0.23 C) | ramp_pair extracted | ±0.3 C | met |
-| osc_frequency | osc | 1.311 MHz at ff_hot, -40 C | ramp_pair extracted | ≤ 10 MHz | met |
-| vref_drift | drift | 20.0 ppm/C at ss_cold (9.0 at tt, 11.6 at ff_hot) | schematic | ≤ 60 ppm/C | met |
-| startup | startup | 16.2 us at ff_hot (13.1 at tt, 10.3 at ss_cold) | ramp_pair extracted | ≤ 20 us | met |
-| model_agreement | model | +0.129 C at ss_cold, -40 C (all nine points +0.033 to +0.129 C) | model against transistors, ramp_pair extracted | ±0.3 C | met |
+| whole_typical | whole | -0.049 count at tt | ramp_pair extracted | ±1 count | met |
+| whole | whole | -0.049 at tt, +0.007 at ss_cold, -0.027 at ff_hot | ramp_pair extracted | ±1 count | met |
+| supply_current | whole | 110.8 uA at tt, 27 C | ramp_pair extracted | ≤ 160 uA | met |
+| reading_error | reading | +0.53 C at ss_cold, -40 C (all nine points -0.38 to +0.53 C) | ramp_pair extracted | ±3.0 C | met |
+| trim_coverage | trim | -0.24 C at ff_hot sample 5 (24 samples, -0.24 to +0.23 C) | ramp_pair extracted | ±0.3 C | met |
+| osc_frequency | osc | 1.309 MHz at ff_hot, -40 C | ramp_pair extracted | ≤ 10 MHz | met |
+| vref_drift | drift | 19.9 ppm/C at ss_cold (9.0 at tt, 11.7 at ff_hot) | schematic | ≤ 60 ppm/C | met |
+| startup | startup | 10.9 us at tt (9.4 at ss_cold, 7.8 at ff_hot) | ramp_pair extracted | ≤ 20 us | met |
+| model_agreement | model | +0.135 C at tt, -40 C (all nine points +0.041 to +0.135 C) | model against transistors, ramp_pair extracted | ±0.3 C | met |
 | logic_bench | logic | 0 failed checks (model and RTL in Icarus, two runs) | model and RTL | 0 | met |
 | logic_reset | reset | 0 unknown outputs | RTL in Icarus | 0 | met |
 | flow_clock | flow | 50 ns on clk, osc_ptat and osc_ref | OpenROAD flow | ≤ 50 ns | met |
-| flow_setup | flow | +14.262 ns (slow corner, 5% derate) | OpenROAD flow | ≥ 0 | met |
+| flow_setup | flow | +14.243 ns (slow corner, 5% derate) | OpenROAD flow | ≥ 0 | met |
 | flow_hold | flow | +0.066 ns (fast corner, 5% derate) | OpenROAD flow | ≥ 0 | met |
 | flow_route | flow | 0 violations | OpenROAD flow | 0 | met |
 | trim_step_min, trim_step_max (project) | trim_steps | 0.1664 to 0.1670% a code | schematic | 0.15 to 0.185% | met |
 | mu_max (project) | osc | 0.9600 at ff_hot, 125 C, code 31 | ramp_pair extracted | ≤ 0.97 | met |
 | core_phase_margin (project) | loop | 180 degrees (the loop gain stays below 1 at every frequency) | schematic | ≥ 45 degrees | met |
 | core_positive_gain (project) | loop | 0.504 at ss_cold | schematic | < 1 | met |
-| comparator_hysteresis (project) | comparator | 0.132 mV, worst of 50 mismatch samples at tt | schematic | ≤ 1 mV | met |
-| gain_error (ramp_pair) | ramp_pair | 2.32% at ss_cold (1.34% at tt, 0.08% at ff_hot) | extracted | 0 to 3.5% | met |
-| resolution (stretch) | model | 0.0513 C a count at 125 C at every corner | model | ≤ 0.1 C | stretch, met |
-| untrimmed_spread (stretch) | trim | 3 sigma band -5.65 to +5.54 C at tt | ramp_pair extracted | ±5 C at 3 sigma | stretch, unmet |
+| comparator_hysteresis (project) | comparator | 0.133 mV, worst of 50 mismatch samples at tt | schematic | ≤ 1 mV | met |
+| pd_current (project) | pd_current | 0.068 uA at ff_hot (0.0054 at tt, 0.0045 at ss_cold) | ramp_pair extracted | ≤ 1 uA | met |
+| wake_time (project) | wake_time | 10.7 us at tt (8.2 at ss_cold, 10.0 at ff_hot) | ramp_pair extracted | ≤ 20 us | met |
+| gain_error (ramp_pair) | ramp_pair | 2.36% at ss_cold (1.37% at tt, 0.08% at ff_hot) | extracted | 0 to 3.5% | met |
+| pd_current (ramp_pair) | ramp_pair_pd | 0.061 uA at ff_hot | extracted | ≤ 1 uA | met |
+| resolution (stretch) | model | 0.0513 C a count at 125 C, worst corner | model | ≤ 0.1 C | stretch, met |
+| untrimmed_spread (stretch) | trim | 3 sigma band -5.90 to +3.44 C at tt | ramp_pair extracted | ±5 C at 3 sigma | stretch, unmet |
 
-The drawn ramp_pair is 618 by 122 um (layout/ramp_pair.png), with zero DRC errors and an
-LVS match of its 218 devices. The five planted faults (two trim bits swapped in the tap
-tree, the start-up injector disconnected, two trim pins swapped where the top level joins
-the trim block, a full-scale end count that wraps to zero, and a missing via on the ramp
-capacitors) were each caught. At the typical corner and 27 C, with ramp_pair extracted,
-the period ratio is 0.70358 (Tp 967.5 ns, Tr 1375.0 ns) against VPTAT/VREF of 0.69403,
-from `make constants`. The reading line is T = 430.14·mu - 276.00 C, with a worst error of
-0.42 C over -40 to 125 C. The list of rows not yet met is `signoff/pending`.
+The analog macro is powered down between conversions. pantherm_ctrl holds its internal pd
+net high in idle and after reset, lowers it with a start, waits 512 clk periods (25.6 us at
+20 MHz) for the bandgap to restart and only then raises run, and raises pd again with
+done. The macro then draws under 0.07 uA from VDDA and VDDD at every corner (pd_current),
+and its bandgap settles within 10.7 us of pd falling (wake_time). The start-up and wake-up
+stay within 11.7 us at every corner and at the crossings of the ranges (`make crossings`).
+
+The drawn ramp_pair is 622 by 122 um (layout/ramp_pair.png), with zero DRC errors and an
+LVS match of its 220 devices. The seven planted faults (two trim bits swapped in the tap
+tree, both start-up injectors disconnected, two trim pins swapped where the top level
+joins the trim block, a full-scale end count that wraps to zero, a missing via on the ramp
+capacitors, and the comparator's O2 hold drawn on the wrong node, in schematic and layout)
+were each caught. At the typical corner and 27 C, with ramp_pair extracted, the period
+ratio is 0.70377 (`make constants`). The reading line is T = 430.34·mu - 276.22 C, with a
+worst error of 0.41 C over -40 to 125 C on the typical part. The list of rows not yet met
+is `signoff/pending`.
+
+The supply figures of the macro are gathered in the next table. The transistor figures
+come from the CI run above, and the logic figures are estimates from the flow's power
+report of that run (flow/run_flow.sh), at a conversion's activity (clk at 20 MHz, the
+oscillator clocks at their typical 967.5 and 1375.0 ns) and in idle (clk alone, clock
+gates closed), at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The
+logic in the whole bench runs in d_cosim, which draws no current, so supply_current holds
+no logic current.
+
+| State | Analog, transistors | Logic, flow estimate | Sum |
+|---|---|---|---|
+| Conversion, tt, 27 C | 110.8 uA (supply_current) | 13.1 uA slow, 16.2 uA fast | 127.0 uA with the fast estimate |
+| Power-down | 0.0054 uA at tt, 0.068 uA at ff_hot (pd_current) | 0.57 uA slow, 0.44 uA fast | 0.64 uA with the larger of each |
+
+Over a 33 ms frame with one conversion the mean is computed as 30.4 to 31.1 uA at 27 C
+(the datasheet, section 7, gives the inputs), just above the 30 uA that the plan for
+power-down set for it.
 
 The CPU time of each bench in that run, summed over its runs, is shown in the next table.
-Every ngspice run is one thread, and the flow runs on two.
+The times come from the run folders (first to last file written), and every ngspice run
+is one thread. The model bench runs its two ramp_pair runs at nice 19 beside its period
+run, so its slot times include their wait for idle cores.
 
 | Bench | Runs | CPU time | Longest run |
 |---|---|---|---|
-| whole | 3 | 81.5 min | 28.4 min (ff_hot) |
-| trim | 24 | 89.5 min | 4.4 min |
-| model | 9 | 47.6 min | 6.0 min (ss_cold, -40 C) |
-| reading | 9 | 31.3 min | 3.9 min |
-| osc | 6 | 19.0 min | 3.3 min |
-| comparator | 50 (tt) | 7.5 min | 0.2 min |
-| flow | 1 | 1.5 min (wall, two threads) | 1.5 min |
-| drift, startup, loop, trim_steps | 12 | 3.5 min | 0.6 min |
-| logic, reset | 2 | 0.1 min | 0.1 min |
-| planted faults (model_agreement at nine points, startup, trim_steps, logic) | 16 | 49.2 min | 6.5 min |
-| ramp_pair (own configuration) | 3 | 1.5 min | 0.5 min |
+| trim | 24 | 135.0 min | 7.1 min (ff_hot, sample 3) |
+| model | 9 | 90.2 min (slot time) | 12.9 min (ss_cold, -40 C) |
+| whole | 3 | 86.9 min | 30.1 min (ff_hot) |
+| reading | 9 | 46.0 min | 5.9 min |
+| osc | 6 | 28.4 min | 5.0 min |
+| comparator | 50 (tt) | 13.7 min | 0.4 min |
+| flow | 1 | 4.8 min (wall, two threads) | 4.8 min |
+| drift, startup, loop, trim_steps, pd_current, wake_time | 18 | 12.4 min | 1.2 min |
+| logic, reset | 2 | 0.4 min | 0.4 min |
+| planted faults of the macro (model_agreement at nine points, startup, trim_steps, logic) | 16 | 32.8 min | 3.9 min |
+| ramp_pair and ramp_pair_pd (own configuration) | 6 | 6.7 min | 2.0 min |
 
-The sign-off of the macro took 2202 s for its rows and 1506 s for its faults, where the
+The sign-off of the macro took 3186 s for its rows and 914 s for its faults, where the
 fault aimed at model_agreement reran the model bench at all nine points, two at a time.
-The constants check (ten period runs at the lowest priority beside the first sign-off)
-matched. Its CPU time was not measured separately.
+The sign-off of ramp_pair and the constants check (ten period runs at the lowest
+priority) ran beside it, and both passed. The whole CI used 510 minutes of user CPU.
+The CI time is over its 30-minute aim, and the analysis stands in `signoff/pending`
+(period_run_cost) and in the design failures, section 5.3.
 
-The records made outside CI are in doc/records (section 2). On the model, fed by block
-runs at -40, 27 and 125 C, the worst error after one trim at 27 C from -40 to 125 C in 5 C
-steps is +0.54 C at tt, +0.65 C at ss_cold and +0.60 C at ff_hot (`make transfer`). The
+The records made outside CI are in doc/records (section 2). The crossings record was
+made on the power-down design (commit 69aa6eb) and the period record on commit 56383d4.
+The transfer, noise, VREF, spread and lock records were made before power-down was added
+(on and before commit 3a0f739), whose constants differ from the present ones by 2e-4 in
+mu, about 0.1 C. On the model the worst error after one trim at 27 C from -40 to 125 C
+was +0.54 C at tt, +0.65 C at ss_cold and +0.60 C at ff_hot (`make transfer`). The
 reading noise is estimated from .noise at 0.014 to 0.023 C rms a conversion at tt
-(`make noise`, schematic). At the crossings of the ranges
-every row of the shortest benches is met, with the start-up at 18.1 us at ff, 3.0 V and
-125 C as the closest. After one trim at 27 C, 16 mismatch samples at tt read -0.70 to
-+1.58 C (3 sigma band) at -40 C and -1.25 to +1.99 C at 125 C. The lock record found no
-lock of the two oscillators within 0.08 C of mu = 2/3. These three were made on the
-commits before the start-up injector was widened, except the crossings record, which was
-made after it.
+(`make noise`, schematic). After one trim at 27 C, 16 mismatch samples at tt read -0.70
+to +1.58 C (3 sigma band) at -40 C and -1.25 to +1.99 C at 125 C. The lock record found no
+lock of the two oscillators within 0.08 C of mu = 2/3.
 
 ## 2 Use
 
@@ -122,17 +153,19 @@ The test command, which CI runs after building the logic:
     make test
 
 `make test` draws and extracts ramp_pair, runs pytest (the trim procedure, the period
-measurement, the fits, the model arithmetic, the flow's figures, the bench arithmetic and
-the Icarus testbench of pantherm_ctrl),
-prints `signoff/pending` and then runs `signoff run signoff/pantherm.toml` and
-`signoff run signoff/ramp_pair.toml`. Beside the first sign-off it refits the reading and
-trim constants and fails when pantherm/constants.py differs from the refit. The second
-judges the drawn ramp_pair on its own (DRC, LVS, extraction and its period-ratio row).
-The first also runs the model bench (block runs, one transistor period run and a full
-13-bit conversion of the real-number model at each corner and temperature), the logic
+measurement, the fits, the model arithmetic, the flow's figures, the bench arithmetic, the
+power-down benches' arithmetic, the Icarus testbench of pantherm_ctrl and its d_cosim
+build), prints `signoff/pending` and then runs `signoff run signoff/pantherm.toml`. Beside
+it run `signoff run signoff/ramp_pair.toml`, which judges the drawn ramp_pair on its own
+(DRC, LVS, extraction, its period-ratio row and its power-down current), and, at the
+lowest priority, a refit of the reading and trim constants, which fails when
+pantherm/constants.py differs from it. The results of both are printed once the first
+sign-off ends. The first sign-off also runs the model bench (block runs, one transistor
+period run and a full 13-bit conversion of the real-number model at each corner and
+temperature), the power-down current and wake-up benches of the whole macro, the logic
 bench around the model (`make logic-bench`), the reset test (`make reset-test`) and the
-stock OpenROAD flow of pantherm_ctrl at the slow and fast corners (`make flow`, which
-writes only under build/).
+stock OpenROAD flow of pantherm_ctrl at the slow and fast corners with its power
+estimates (`make flow`, about 5 minutes on two threads, which writes only under build/).
 `make layout` draws it into build/gds/ramp_pair.gds with KLayout, and `make layout-png`
 remakes the committed picture layout/ramp_pair.png. `.ci/run` installs what is missing and
 runs it from a clean build.
@@ -146,7 +179,7 @@ misses too, with the command that made it, to doc/records/:
 | `make periods` | periods, code and conversion time of the typical part at -40, 27 and 125 C |
 | `make noise` | reading noise estimate from .noise of the comparator and the charge copies |
 | `make vref` | VREF and the bandgap current from -40 to 125 C at tt, ss_cold and ff_hot |
-| `make crossings` | drift, startup, trim_steps and osc at ff 3.0 V 125 C, ss 3.6 V -40 C, sf and fs at 27 C, with passives and bipolars opposite to the MOS corner |
+| `make crossings` | drift, startup, wake_time, pd_current, trim_steps and osc at ff 3.0 V 125 C, ss 3.6 V -40 C, sf and fs at 27 C, with passives and bipolars opposite to the MOS corner |
 | `make spread` | 16 mismatch samples trimmed at 27 C and read at -40 and 125 C |
 | `make lock` | the typical part near mu = 2/3, 40 periods at three temperatures 0.1 C apart |
 
@@ -160,9 +193,9 @@ The files are laid out as the next table shows.
 | Path | Contents |
 |---|---|
 | blocks/ | bandgap, trim, ramp_pair (with converter, comparator and phase_driver) and the pantherm_analog top, as SPICE subcircuits |
-| rtl/ | pantherm_ctrl conversion control, and the wrapper that the whole-circuit bench loads |
+| rtl/ | pantherm_ctrl conversion control with power-down and its clock gates (the kit's sg13g2_lgcp_1, whose Verilog model the Icarus builds take from the kit), and the wrapper that the whole-circuit bench loads |
 | model/ | real-number SystemVerilog model of the analog macro |
-| tb/ | Icarus testbenches of pantherm_ctrl: its own, the logic bench around the model, the reset test and the model's host top |
+| tb/ | Icarus testbenches of pantherm_ctrl: its own, the logic bench around the model, the reset test, the model's host top and the model's wake-up check |
 | flow/ | settings, constraints and script of the stock OpenROAD flow of pantherm_ctrl |
 | benches/ | ngspice decks and the command benches (reading, trim, loop, model, spread, lock, transfer) |
 | pantherm/ | trim procedure, period measurement, fitted constants, block runs and model arithmetic, noise and record helpers (Python) |

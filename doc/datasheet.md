@@ -16,11 +16,15 @@ over each period. Both converters share the charge current and the capacitor siz
 the period ratio is mu = Tp/Tr, close to VPTAT/VREF. The conversion logic counts VREF
 periods while 8192 PTAT periods pass, so the code is 8192·mu, and the reading is
 
-    T = 430.14·code/8192 - 276.00 C
+    T = 430.34·code/8192 - 276.22 C
 
 with both constants fixed at design for every part. The comparator delay does not cancel
 in mu. It is part of the constants, which were fitted on the typical part with the
 converters extracted.
+
+The analog macro is powered down whenever the logic is idle, so between conversions it
+draws well under 1 uA. Each conversion begins with a wake-up wait of 512 clk periods, in
+which the bandgap restarts as after a supply ramp.
 
 ## 2 Pins
 
@@ -42,9 +46,15 @@ shifters are inside the macro.
 | busy                  | output    | conversion in progress                                     |
 | osc_ptat_o, osc_ref_o | output    | oscillator clocks in test mode, low otherwise              |
 
-A start pulse in idle raises the internal run signal, both oscillators start from rest,
-and done rises with the new code once the count has passed back into the clk domain. A
-start outside idle is ignored, and rst_n returns every domain to idle at any time.
+After reset and in idle the logic holds the internal net pd high, and the analog macro is
+powered down: the bandgap pulls its PMOS bias to VDDA and its NMOS bias to VSS, so every
+PTAT copy, both strings, both comparators and the start-up branch carry no current, and
+each comparator's second-stage node is held at VDDA. A start pulse in idle lowers pd, and
+the logic waits 512 clk periods (25.6 us at 20 MHz) while the bandgap restarts. It then
+raises the internal run signal, both oscillators start from rest, and done rises with the
+new code once the count has passed back into the clk domain. pd rises again with done. A
+start outside idle is ignored, and rst_n returns every domain to idle, with pd high, at
+any time. No pin serves power-down, and the clk domain's clock is gated off in idle.
 
 ## 3 Operating conditions
 
@@ -66,7 +76,7 @@ trim[4:0] and test_mode must be held still during a conversion.
 
 Every row of the locked specification and every row of the project's own is listed in
 the next table with its worst figure over the corners. The run is the clean-clone CI run
-of commit 3a0f739 (written CI 3a0f739), which ran the sign-off of the macro and of the
+of commit 56383d4 (written CI 56383d4), which ran the sign-off of the macro and of the
 drawn ramp_pair. "Schematic, ramp_pair extracted" means that bandgap and trim are
 simulated as schematic transistor netlists and ramp_pair as its extracted layout
 (capacitance only). The model rows compare the real-number model, whose figures come from
@@ -74,30 +84,44 @@ block runs at the same corner and temperature, with one period run of the transi
 
 | Row | Limit | Figure, worst | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| whole_typical | ±1 count | -0.037 count | tt | schematic, ramp_pair extracted | CI 3a0f739 | met |
-| whole | ±1 count | -0.037 count (+0.024 at ss_cold, -0.024 at ff_hot) | tt | schematic, ramp_pair extracted | CI 3a0f739 | met |
-| supply_current | ≤ 160 uA | 110.7 uA | tt, 27 C | schematic, ramp_pair extracted | CI 3a0f739 | met |
-| osc_frequency | ≤ 10 MHz | 1.311 MHz | ff_hot, -40 C | schematic, ramp_pair extracted | CI 3a0f739 | met |
-| reading_error | ±3.0 C | +0.53 C (nine points from -0.39 to +0.53 C) | ss_cold, -40 C | schematic, ramp_pair extracted | CI 3a0f739 | met |
-| trim_coverage | ±0.3 C | -0.25 C (24 samples from -0.25 to +0.23 C) | ff_hot, sample 5 | schematic, ramp_pair extracted | CI 3a0f739 | met |
-| vref_drift | ≤ 60 ppm/C | 20.0 ppm/C (9.0 at tt, 11.6 at ff_hot) | ss_cold | schematic | CI 3a0f739 | met |
-| startup | ≤ 20 us | 16.2 us (13.1 at tt, 10.3 at ss_cold) | ff_hot | schematic, ramp_pair extracted | CI 3a0f739 | met |
-| model_agreement | ±0.3 C | +0.129 C (nine points from +0.033 to +0.129 C) | ss_cold, -40 C | model against transistors, ramp_pair extracted | CI 3a0f739 | met |
-| logic_bench | 0 failures | 0 | | model and RTL in Icarus | CI 3a0f739 | met |
-| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | CI 3a0f739 | met |
-| flow_clock | ≤ 50 ns | 50 ns | | OpenROAD flow | CI 3a0f739 | met |
-| flow_setup | ≥ 0 ns | +14.262 ns, 5% derate | slow | OpenROAD flow | CI 3a0f739 | met |
-| flow_hold | ≥ 0 ns | +0.066 ns, 5% derate | fast | OpenROAD flow | CI 3a0f739 | met |
-| flow_route | 0 violations | 0 | | OpenROAD flow | CI 3a0f739 | met |
-| resolution (stretch) | ≤ 0.1 C a count | 0.0513 C a count at every corner | 125 C | model | CI 3a0f739 | met |
-| untrimmed_spread (stretch) | ±5 C at 3 sigma | -5.65 to +5.54 C | tt | schematic, ramp_pair extracted | CI 3a0f739 | unmet |
-| trim_step_min (project) | ≥ 0.15 % | 0.1664 % | | schematic | CI 3a0f739 | met |
-| trim_step_max (project) | ≤ 0.185 % | 0.1670 % | | schematic | CI 3a0f739 | met |
-| mu_max (project) | ≤ 0.97 | 0.9600 | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI 3a0f739 | met |
-| core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) | | schematic | CI 3a0f739 | met |
-| core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI 3a0f739 | met |
-| comparator_hysteresis (project) | ≤ 1 mV | 0.132 mV, worst of 50 mismatch samples | | schematic | CI 3a0f739 | met |
-| gain_error (ramp_pair) | 0 to 3.5 % | 2.32 % (1.34 % at tt, 0.08 % at ff_hot) | ss_cold | extracted layout | CI 3a0f739 | met |
+| whole_typical | ±1 count | -0.049 count | tt | schematic, ramp_pair extracted | CI 56383d4 | met |
+| whole | ±1 count | -0.049 count (+0.007 at ss_cold, -0.027 at ff_hot) | tt | schematic, ramp_pair extracted | CI 56383d4 | met |
+| supply_current | ≤ 160 uA | 110.8 uA | tt, 27 C | schematic, ramp_pair extracted | CI 56383d4 | met |
+| osc_frequency | ≤ 10 MHz | 1.309 MHz | ff_hot, -40 C | schematic, ramp_pair extracted | CI 56383d4 | met |
+| reading_error | ±3.0 C | +0.53 C (nine points from -0.38 to +0.53 C) | ss_cold, -40 C | schematic, ramp_pair extracted | CI 56383d4 | met |
+| trim_coverage | ±0.3 C | -0.24 C (24 samples from -0.24 to +0.23 C) | ff_hot, sample 5 | schematic, ramp_pair extracted | CI 56383d4 | met |
+| vref_drift | ≤ 60 ppm/C | 19.9 ppm/C (9.0 at tt, 11.7 at ff_hot) | ss_cold | schematic | CI 56383d4 | met |
+| startup | ≤ 20 us | 10.9 us (9.4 at ss_cold, 7.8 at ff_hot) | tt | schematic, ramp_pair extracted | CI 56383d4 | met |
+| model_agreement | ±0.3 C | +0.135 C (nine points from +0.041 to +0.135 C) | tt, -40 C | model against transistors, ramp_pair extracted | CI 56383d4 | met |
+| logic_bench | 0 failures | 0 | | model and RTL in Icarus | CI 56383d4 | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | CI 56383d4 | met |
+| flow_clock | ≤ 50 ns | 50 ns | | OpenROAD flow | CI 56383d4 | met |
+| flow_setup | ≥ 0 ns | +14.243 ns, 5% derate | slow | OpenROAD flow | CI 56383d4 | met |
+| flow_hold | ≥ 0 ns | +0.066 ns, 5% derate | fast | OpenROAD flow | CI 56383d4 | met |
+| flow_route | 0 violations | 0 | | OpenROAD flow | CI 56383d4 | met |
+| resolution (stretch) | ≤ 0.1 C a count | 0.0513 C a count | tt and ss_cold, 125 C | model | CI 56383d4 | met |
+| untrimmed_spread (stretch) | ±5 C at 3 sigma | -5.90 to +3.44 C | tt | schematic, ramp_pair extracted | CI 56383d4 | unmet |
+| trim_step_min (project) | ≥ 0.15 % | 0.1664 % | ss_cold | schematic | CI 56383d4 | met |
+| trim_step_max (project) | ≤ 0.185 % | 0.1670 % | tt | schematic | CI 56383d4 | met |
+| mu_max (project) | ≤ 0.97 | 0.9600 | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI 56383d4 | met |
+| core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) | | schematic | CI 56383d4 | met |
+| core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI 56383d4 | met |
+| comparator_hysteresis (project) | ≤ 1 mV | 0.133 mV, worst of 50 mismatch samples | tt | schematic | CI 56383d4 | met |
+| pd_current (project) | ≤ 1 uA | 0.068 uA (0.0054 at tt, 0.0045 at ss_cold) | ff_hot | schematic, ramp_pair extracted | CI 56383d4 | met |
+| wake_time (project) | ≤ 20 us | 10.7 us (8.2 at ss_cold, 10.0 at ff_hot) | tt | schematic, ramp_pair extracted | CI 56383d4 | met |
+| gain_error (ramp_pair) | 0 to 3.5 % | 2.36 % (1.37 % at tt, 0.08 % at ff_hot) | ss_cold | extracted layout | CI 56383d4 | met |
+| pd_current (ramp_pair) | ≤ 1 uA | 0.061 uA (0.0023 at tt, 0.0019 at ss_cold) | ff_hot | extracted layout | CI 56383d4 | met |
+
+pd_current is read from a transient of the whole macro with pd high, in which the nodes
+that power-down must hold (O2 of both comparators, the start-up node and the three bias
+nodes) start at mid-rail and are read after they have been pulled to their rails, so a
+node left floating would show as crossbar current. wake_time runs from pd falling, with
+the macro powered down before it, to VREF within 1% of its final value. At the crossings
+of the ranges (record "Shortest benches at the crossings of the ranges", `make crossings`,
+power-down design, commit 69aa6eb) the start-up takes 9.7 to 11.7 us, the wake-up 9.8 to
+11.0 us and the power-down current is at most 0.055 uA. The start-up overshoots at the
+typical and cold corners, with VREF reaching about 1.3 V before it settles, while run is
+still low.
 
 The design resolution is A/8192 = 0.0525 C a count, from the constants of section 10. The
 resolution row measures 0.0513 C a count on the model between 124 and 126 C.
@@ -105,8 +129,8 @@ resolution row measures 0.0513 C a count on the model between 124 and 126 C.
 Mismatch left after the trim is not judged by a row. In the record "Reading spread after
 one trim" (`make spread`, tt, 16 fixed-seed samples, schematic with ramp_pair extracted)
 the 3 sigma band of the reading error after one trim at 27 C is -0.70 to +1.58 C at -40 C
-and -1.25 to +1.99 C at 125 C. That record was made before the start-up injector was
-widened, which moved the constants only in their seventh digit.
+and -1.25 to +1.99 C at 125 C. That record was made before power-down was added, on
+the constants of that time, which differ from the present ones by 2e-4 in mu.
 
 ## 5 Transfer function
 
@@ -118,9 +142,9 @@ typical part itself reads a few tenths of a degree off.
 
 | Temperature (C) | Tp (ns) | Tr (ns) | mu       | Code   | Reading (C) |
 |-----------------|---------|---------|----------|--------|-------------|
-| -40             | 955.34  | 1738.16 | 0.549628 | 4502.5 | -39.59      |
-| 27              | 967.46  | 1375.04 | 0.703581 | 5763.7 | 26.64       |
-| 125             | 990.75  | 1061.65 | 0.933220 | 7644.9 | 125.41      |
+| -40             | 956.56  | 1739.66 | 0.549858 | 4504.4 | -39.59      |
+| 27              | 968.66  | 1376.40 | 0.703766 | 5765.3 | 26.64       |
+| 125             | 991.92  | 1062.84 | 0.933275 | 7645.4 | 125.41      |
 
 The transfer curve (code and reading against temperature) and the error after trim
 against temperature are shown below, with one curve at each corner. They come from the
@@ -129,8 +153,10 @@ curve", `make transfer`, plotted by `make plots`). At each corner the model's VP
 and converter laws come from block runs at -40, 27 and 125 C (bandgap and trim
 schematic, ramp_pair extracted), fitted to second-order temperature laws, and the part is
 trimmed once on the model at 27 C. The worst error after trim is +0.54 C at tt, +0.65 C
-at ss_cold and +0.60 C at ff_hot, each at -40 C. On the transistors, the reading_error
-row (section 4) gives -0.39 to +0.53 C at -40, 27 and 125 C at the three corners.
+at ss_cold and +0.60 C at ff_hot, each at -40 C. That record was made before power-down
+was added (commit 3a0f739). The O2 hold of the comparators has since moved mu by 2e-4 at
+tt, and the constants were refit for it. On the transistors, the reading_error
+row (section 4) gives -0.38 to +0.53 C at -40, 27 and 125 C at the three corners.
 
 ![Code and reading against temperature, model](plots/transfer.png)
 
@@ -154,17 +180,49 @@ applied to the 1 C sweep.
 | ss_cold | 1.05411      | 1.05683     | 1.05760      | 19.98             |
 | ff_hot  | 1.04826      | 1.04906     | 1.04707      | 11.61             |
 
-VREF enters the reading only through the ratio mu.
+VREF enters the reading only through the ratio mu. The sweep was made before power-down
+was added (commit 3a0f739). The power-down switches of the bandgap leak under 0.1 nA, and
+the drift row at tt moved from 8.97528 to 8.97512 ppm/C with them (drift bench, outside
+CI).
 
 ## 7 Supply current
 
-The mean current from both supplies during conversion is 110.7 uA at tt and 27 C, against
-the specification's 160 uA (supply_current row, whole bench, test-mode conversions,
-schematic with ramp_pair extracted, CI 3a0f739). It was not measured at the other corners
-or temperatures.
+The supply current of the macro in conversion and in power-down is given in the next
+table. The analog figures are transistor runs of the CI run (CI 56383d4, schematic with
+ramp_pair extracted). The whole bench runs the logic in d_cosim, which draws no current,
+so its supply_current figure holds the analog macro and the buffers of run and pd only.
+The logic figures are estimates from the power report of the OpenROAD flow in the same
+run (flow/run_flow.sh), at a conversion's activity (clk at 20 MHz, osc_ptat and osc_ref at
+their typical periods of 967.5 and 1375.0 ns) and in idle (clk alone, both clock gates
+closed, the oscillator domains in reset), at the flow's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) corners. They are not simulations of the transistors.
+
+| State | Analog macro, transistors | Logic, flow estimate | Sum |
+|---|---|---|---|
+| Conversion, tt, 27 C | 110.8 uA (supply_current row) | 14.10 uW, 13.1 uA (slow); 21.40 uW, 16.2 uA (fast) | 123.9 to 127.0 uA |
+| Power-down, tt, 27 C | 0.0054 uA (pd_current row) | 0.618 uW, 0.57 uA (slow); 0.582 uW, 0.44 uA (fast) | 0.45 to 0.58 uA |
+| Power-down, worst corner | 0.068 uA at ff_hot (pd_current row) | 0.57 uA (slow) | 0.64 uA |
+
+The whole bench also prints its conversion current at the other corners, which no row
+judges: 76.1 uA at ss_cold and 164.2 uA at ff_hot (CI 56383d4). While the bandgap wakes
+up, with run still low, the analog macro draws about 123.0 uA at tt (one run of the macro
+with run low, outside CI).
+
+The mean current over a frame is computed, not simulated, from the figures above. With
+one conversion in a 33 ms frame at tt and 27 C, the conversion lasts 7.973 ms from the
+start to done (section 8), of which the wake-up wait is 25.6 us. With the fast-corner
+logic estimate the conversion current is 127.0 uA, the wake-up 139.2 uA and the
+power-down 0.58 uA, so the mean is
+
+    (127.0·7.947 + 139.2·0.026 + 0.58·25.027) uA·ms / 33 ms = 31.1 uA
+
+and 30.4 uA with the slow-corner estimate. The conversion alone is 30.6 uA of it, so the
+mean is set by the analog macro's conversion current and the conversion time. The plan
+for power-down expected at most 30 uA, which these figures exceed by up to 1.1 uA.
 
 Bandgap and trim alone draw the VDDA currents below, from the VREF sweep of section 6
-(schematic, `make vref`). The converters, comparators and logic are not in that sweep.
+(schematic, `make vref`, made before power-down was added). The converters, comparators
+and logic are not in that sweep.
 
 | Corner  | At -40 C (uA) | At 27 C (uA) | At 125 C (uA) |
 |---------|---------------|--------------|---------------|
@@ -174,29 +232,33 @@ Bandgap and trim alone draw the VDDA currents below, from the VREF sweep of sect
 
 ## 8 Conversion time
 
-A conversion lasts from the start sample to done. The PTAT domain waits up to one period
-for the first edge, five more through its reset synchroniser and the four settling
-periods, and then 8192 periods of gate. The VREF domain needs three edges to see the
-gate close and raise its flag, and the flag and the handshake take seven clk periods.
-Each crossing can wait one more period of its receiving clock, so the longest time is
+A conversion lasts from the start sample to done. The clk domain first waits 512 clk
+periods with pd low while the bandgap restarts. The PTAT domain then waits up to one
+period for the first edge, five more through its reset synchroniser and the four
+settling periods, and then 8192 periods of gate. The VREF domain needs three edges to
+see the gate close and raise its flag, and the flag and the handshake take seven clk
+periods. Each crossing can wait one more period of its receiving clock, so the longest
+time is
 
-    8198·Tp + 4·Tr + 9 clk periods
+    8198·Tp + 4·Tr + 521 clk periods
 
-which is 70·Tp + 4·Tr + 9 clk periods in test mode. With a 20 MHz clk and the typical
-periods of section 5 (`make periods`) the times are as follows.
+which is 70·Tp + 4·Tr + 521 clk periods in test mode. With a 20 MHz clk and the typical
+periods of section 5 (record "Oscillator periods and conversion time", `make periods`,
+commit 56383d4) the times are as follows.
 
 | Temperature (C) | Tp (ns) | Tr (ns) | Conversion (ms) | Test mode (us) |
 |-----------------|---------|---------|-----------------|----------------|
-| -40             | 955.34  | 1738.16 | 7.839           | 74.3           |
-| 27              | 967.46  | 1375.04 | 7.937           | 73.7           |
-| 125             | 990.75  | 1061.65 | 8.127           | 74.0           |
+| -40             | 956.56  | 1739.66 | 7.875           | 100.0          |
+| 27              | 968.66  | 1376.40 | 7.973           | 99.4           |
+| 125             | 991.92  | 1062.84 | 8.162           | 99.7           |
 
 Tp changes little with temperature because VPTAT and the charge current are both PTAT.
-The conversion time at the other corners was not measured. The crossings record
-("Shortest benches at the crossings of the ranges", `make crossings`, schematic with
-ramp_pair extracted) gives Tp at code 0
-between 767 and 1155 ns at its four corners, which would make a conversion at code 0 last
-between 6.3 and 9.5 ms.
+The bandgap is awake within 11.7 us at every corner and crossing (wake_time row and the
+crossings record), so the wait of 25.6 us leaves at least 13.9 us to spare. The
+conversion time at the other corners was not measured. The crossings record ("Shortest
+benches at the crossings of the ranges", `make crossings`, schematic with ramp_pair
+extracted) gives Tp at code 0 between 768 and 1156 ns at its four corners, which would
+make a conversion at code 0 last between 6.3 and 9.5 ms, plus the wait.
 
 ## 9 Reading noise (estimate)
 
@@ -255,23 +317,24 @@ bandgap and trim as schematics and ramp_pair extracted.
 
 | Constant       | Value     | Meaning                                   |
 |----------------|-----------|-------------------------------------------|
-| mu_target      | 0.7035814 | mu of the typical part at 27 C, code 16   |
-| step s         | 0.0016584 | VPTAT ratio of adjacent codes, less one   |
-| delay_share d  | 0.0322099 | comparator delay as a share of VREF       |
-| A              | 430.1445  | slope of the reading law, C               |
-| B              | -276.0048 | offset of the reading law, C              |
+| mu_target      | 0.7037663 | mu of the typical part at 27 C, code 16   |
+| step s         | 0.0016586 | VPTAT ratio of adjacent codes, less one   |
+| delay_share d  | 0.0328539 | comparator delay as a share of VREF       |
+| A              | 430.3413  | slope of the reading law, C               |
+| B              | -276.2185 | offset of the reading law, C              |
 
 By design, codes 0 to 31 move the reading by about -8.0 to +7.5 C from code 16. The reading line is
-a minimax line over -40 to 125 C on the typical part, whose worst error is 0.42 C, so a
+a minimax line over -40 to 125 C on the typical part, whose worst error is 0.41 C, so a
 trimmed part may read up to about that much off at 27 C itself.
 
 ## 11 Layout
 
 ramp_pair, the two converters with their matched ramp capacitors and charge mirrors, is
-drawn by script from the PDK's parameterised cells. It measures 618 by 122 um and has no
-DRC error and an LVS match of its 218 devices (CI 3a0f739). The four ramp capacitors
+drawn by script from the PDK's parameterised cells. It measures 622 by 122 um and has no
+DRC error and an LVS match of its 220 devices (CI 56383d4). The four ramp capacitors
 form a common-centroid quad with dummies, the charge copies are interdigitated, and the
-two comparators are mirrored copies. Only ramp_pair is drawn. Bandgap and trim are
+two comparators are mirrored copies, each with the small PMOS that holds its O2 node at
+VDDA while the converter is stopped. Only ramp_pair is drawn. Bandgap and trim are
 simulated as schematics.
 
 ![ramp_pair layout](../layout/ramp_pair.png)
@@ -282,6 +345,7 @@ The following rows and items are not met, each with its reason.
 
 | Item | Status | Reason |
 |---|---|---|
-| untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.65 to +5.54 C at tt exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
-| CI time | over the aim | CI took 62.9 minutes (CI 3a0f739) against the 30 minute aim. A comparator flip still takes about 280 time points and every larger step tried ends in a NaN iterate of the PSP103 models, and the model bench with its planted fault adds about 95 minutes of CPU |
+| untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.90 to +3.44 C at tt (CI 56383d4) exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
+| CI time | over the aim | CI took 69.4 minutes (CI 56383d4) against the 30 minute aim. The rows are bound by their total work, most of it period runs of about 2.4 minutes each on the machine of that run, and a comparator flip still takes about 280 time points, because every larger step tried ends in a NaN iterate of the PSP103 models |
+| frame mean current | over the plan | 30.4 to 31.1 uA computed over a 33 ms frame (section 7) against the 30 uA that the plan for power-down set, almost all of it the conversion itself |
 | ramp_pair layout | open | the cross-coupled comparator loads are single devices, not in common centroid, and the lock record found no lock, but its nearest run was 0.08 C from mu = 2/3, so a narrower lock range is not excluded |

@@ -7,13 +7,13 @@ One period run of pantherm_analog at each temperature, typical corner (3.3 V and
 extracted (capacitance only). Four periods of each clock are measured after 2 us.
 The half-period law t = a·V + b is solved from both converters at each
 temperature. The code is 8192·mu before rounding, and the reading is
-T = 430.1445·mu -276.0048 C. The conversion time is the
+T = 430.3413·mu -276.2185 C. The conversion time is the
 longest from the start sample to done, with a 20 MHz clk.
 
 | Temperature (C) | Tp (ns) | Tr (ns) | mu | Code | Reading (C) | VPTAT (V) | VREF (V) | a (ns/V) | b (ns) | Conversion (ms) | Test mode (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 | 955.34 | 1738.16 | 0.549628 | 4502.5 | -39.59 | 0.56395 | 1.05042 | 804.59 | 23.93 | 7.839 | 74.3 | 126 |
-| 27 | 967.46 | 1375.04 | 0.703581 | 5763.7 | 26.64 | 0.73008 | 1.05193 | 633.19 | 21.45 | 7.937 | 73.7 | 104 |
-| 125 | 990.75 | 1061.65 | 0.933220 | 7644.9 | 125.41 | 0.97994 | 1.05095 | 499.21 | 6.18 | 8.127 | 74.0 | 100 |
+| -40 | 956.56 | 1739.66 | 0.549858 | 4504.4 | -39.59 | 0.56395 | 1.05042 | 804.87 | 24.38 | 7.875 | 100.0 | 181 |
+| 27 | 968.66 | 1376.40 | 0.703766 | 5765.3 | 26.64 | 0.73008 | 1.05193 | 633.42 | 21.89 | 7.973 | 99.4 | 147 |
+| 125 | 991.92 | 1062.84 | 0.933275 | 7645.4 | 125.41 | 0.97992 | 1.05094 | 499.31 | 6.67 | 8.162 | 99.7 | 139 |
 
-Wall time 208 s with 2 ngspice runs at a time, one thread each.
+Wall time 287 s with 2 ngspice runs at a time, one thread each.
