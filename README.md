@@ -72,7 +72,7 @@ and its bandgap settles within 10.7 us of pd falling (wake_time). The start-up a
 stay within 11.7 us at every corner and at the crossings of the ranges (`make crossings`).
 
 The drawn ramp_pair is 622 by 122 um (layout/ramp_pair.png), with zero DRC errors and an
-LVS match of its 220 devices. The seven planted faults (two trim bits swapped in the tap
+LVS match of its 220 devices. The six planted faults (two trim bits swapped in the tap
 tree, both start-up injectors disconnected, two trim pins swapped where the top level
 joins the trim block, a full-scale end count that wraps to zero, a missing via on the ramp
 capacitors, and the comparator's O2 hold drawn on the wrong node, in schematic and layout)
