@@ -13,9 +13,9 @@ ROOT    = Path(__file__).resolve().parent.parent
 ANALOG  = ROOT / "blocks" / "pantherm_analog.spice"
 DISCARD = 2e-6
 PERIODS = 4
-# A relative tolerance of 3e-4 in place of the sign-off's 1e-4 cuts a period
-# run's CPU time by about a fifth and moved mu by at most 1.5e-5 at tt and
-# 27 C, ss and -40 C and ff and 125 C.
+# A relative tolerance of 3e-4 in place of the sign-off's 1e-4 moved mu by at
+# most 1.5e-5 at tt and 27 C, ss and -40 C and ff and 125 C. It cut a period
+# run's CPU time by 22 to 27% beside other runs, but by only 7% run alone.
 PERIOD_RELTOL = 3e-4
 # slowest reference period, referred to 27 C, with margin: the extracted part
 # at ss and 3.0 V gave 1.28 us at 125 C, which is 1.70 us at 27 C
@@ -255,13 +255,13 @@ def log_figures(text, names):
     return found
 
 
-def measure_mu(header, netlist, folder, name, temp, vdd, vddd, code, periods=PERIODS, nice=0):
+def measure_mu(header, netlist, folder, name, temp, vdd, vddd, code, periods=PERIODS):
     """Periods, their ratio and the run-low VPTAT and VREF at one condition."""
     data_file = Path(folder) / f"{name}.dat"
     if data_file.exists():
         data_file.unlink()
     deck = period_deck(header, netlist, temp, vdd, vddd, code, data_file, periods)
-    log = run_ngspice(deck, folder, name, nice)
+    log = run_ngspice(deck, folder, name)
     try:
         data = read_wrdata(data_file)
         period_ptat, period_ref, mu = period_ratio(

@@ -3,11 +3,11 @@
 # ==============================================================================
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_runs import edited, run_deck
 
 ROOT  = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "osc.sp"
@@ -18,13 +18,7 @@ VPTAT0, VPTAT31 = 0.55 * 0.9995, 0.58 * 0.9995
 
 
 def run(tmp_path, changes=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    case = CASE.read_text()
-    for old, new in changes:
-        assert old in case
-        case = case.replace(old, new)
-    (tmp_path / "known.sp").write_text(case)
+    (tmp_path / "known.sp").write_text(edited(CASE.read_text(), changes))
     bench = BENCH.read_text()
     include = ".include $ROOT/blocks/pantherm_analog.spice"
     assert include in bench
@@ -32,16 +26,7 @@ def run(tmp_path, changes=()):
     deck = tmp_path / "osc.sp"
     deck.write_text(f"{title}\n.param vdd=3.3\n.param vddd=1.2\n"
                     + body.replace(include, f".include {tmp_path / 'known.sp'}"))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    text = result.stdout + result.stderr
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return text, found
+    return run_deck(deck, tmp_path)
 
 
 def test_known_oscillators(tmp_path):

@@ -3,11 +3,11 @@
 # ==============================================================================
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_runs import edited, run_deck
 
 ROOT  = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "whole.sp"
@@ -26,24 +26,9 @@ def measurement():
 
 
 def run(tmp_path, changes=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    case = CASE.read_text()
-    for old, new in changes:
-        assert old in case
-        case = case.replace(old, new)
     deck = tmp_path / "whole.sp"
-    deck.write_text(case.replace("* measurement\n", measurement()))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    text = result.stdout + result.stderr
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return text, found
+    deck.write_text(edited(CASE.read_text(), changes).replace("* measurement\n", measurement()))
+    return run_deck(deck, tmp_path)
 
 
 def errors(text):

@@ -68,8 +68,9 @@ The analog macro is powered down between conversions. pantherm_ctrl holds its in
 net high in idle and after reset, lowers it with a start, waits 512 clk periods (25.6 us at
 20 MHz) for the bandgap to restart and only then raises run, and raises pd again with
 done. The macro then draws under 0.07 uA from VDDA and VDDD at every corner (pd_current),
-and its bandgap settles within 10.7 us of pd falling (wake_time). The start-up and wake-up
-stay within 11.7 us at every corner and at the crossings of the ranges (`make crossings`).
+and its bandgap settles within 10.7 us of pd falling (wake_time), both from the CI run
+above on the schematic with ramp_pair extracted. The start-up and wake-up stay within
+11.7 us at every corner and at the crossings of the ranges (`make crossings`, same netlists).
 
 The drawn ramp_pair is 622 by 122 um (layout/ramp_pair.png), with zero DRC errors and an
 LVS match of its 220 devices. The six planted faults (two trim bits swapped in the tap
@@ -89,7 +90,7 @@ gates closed), at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corne
 logic in the whole bench runs in d_cosim, which draws no current, so supply_current holds
 no logic current.
 
-| State | Analog, transistors | Logic, flow estimate | Sum |
+| State | Analog, transistors (schematic, ramp_pair extracted) | Logic, flow estimate | Sum |
 |---|---|---|---|
 | Conversion, tt, 27 C | 110.8 uA (supply_current) | 13.1 uA slow, 16.2 uA fast | 127.0 uA with the fast estimate |
 | Power-down | 0.0054 uA at tt, 0.068 uA at ff_hot (pd_current) | 0.57 uA slow, 0.44 uA fast | 0.64 uA with the larger of each |

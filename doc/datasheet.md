@@ -182,8 +182,8 @@ applied to the 1 C sweep.
 
 VREF enters the reading only through the ratio mu. The sweep was made before power-down
 was added (commit 3a0f739). The power-down switches of the bandgap leak under 0.1 nA, and
-the drift row at tt moved from 8.97528 to 8.97512 ppm/C with them (drift bench, outside
-CI).
+the drift row at tt moved from 8.97528 to 8.97512 ppm/C with them (drift bench, schematic,
+outside CI).
 
 ## 7 Supply current
 
@@ -205,8 +205,8 @@ closed, the oscillator domains in reset), at the flow's slow (1.08 V, 125 C) and
 
 The whole bench also prints its conversion current at the other corners, which no row
 judges: 76.1 uA at ss_cold and 164.2 uA at ff_hot (CI 56383d4). While the bandgap wakes
-up, with run still low, the analog macro draws about 123.0 uA at tt (one run of the macro
-with run low, outside CI).
+up, with run still low, the analog macro draws about 123.0 uA at tt (one transient of the
+macro with run low, schematic with ramp_pair extracted, outside CI).
 
 The mean current over a frame is computed, not simulated, from the figures above. With
 one conversion in a 33 ms frame at tt and 27 C, the conversion lasts 7.973 ms from the
