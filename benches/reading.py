@@ -16,10 +16,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pantherm.constants import DESIGN                                # noqa: E402
+from pantherm.constants import CORRECTION, DESIGN                    # noqa: E402
 from pantherm.netlist import NetlistError, require_extracted         # noqa: E402
 from pantherm.sim import measure_mu                                  # noqa: E402
-from pantherm.trim import CENTRE_CODE, reading_c, trim_code          # noqa: E402
+from pantherm.trim import (CENTRE_CODE, corrected_c, reading_c,      # noqa: E402
+                           trim_code)
 
 SOAK_TEMP = 27
 SOAK_VDD  = 3.3
@@ -52,6 +53,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"mu = {read['mu']:.7f}")
     print(f"error_c = {reading_c(read['mu'], DESIGN) - temp:.4f}")
+    print(f"error_corrected_c = {corrected_c(read['mu'], CORRECTION) - temp:.4f}")
     return 0
 
 

@@ -5,14 +5,23 @@
 # typical corner (3.3 V, 1.2 V, no mismatch), with bandgap and trim as
 # schematics and ramp_pair extracted. Do not edit by hand.
 
-from pantherm.trim import Design
+from pantherm.trim import Correction, Design
 
 DESIGN = Design(
     mu_target   = 0.7037663,
     step        = 0.0016586,
     delay_share = 0.0328539,
     slope_c     = 430.3413,
-    offset_c    = -276.2185,
+    offset_c    = -276.2285,
 )
 
-# worst error of the reading line over -40 to 125 C: 0.408 C
+# worst error of the reading line over -40 to 125 C: 0.398 C
+
+CORRECTION = Correction(
+    c0 = -288.3167,
+    c1 = 463.9678,
+    c2 = -22.5650,
+)
+
+# worst error of the corrected law over -40 to 125 C: 0.039 C
+# fitted at -40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115, 125 C

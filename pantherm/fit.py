@@ -1,7 +1,8 @@
 # ==============================================================================
-# fit.py    minimax line and trim constants from runs
+# fit.py    minimax line, quadratic and trim constants
 # ==============================================================================
 
+import math
 from itertools import combinations
 
 
@@ -32,6 +33,55 @@ def minimax_line(xs, ys):
         if best is None or worst < best[2]:
             best = (slope, offset, worst)
     return best
+
+
+def minimax_quadratic(xs, ys):
+    """c0, c1, c2 of y = c0 + c1*x + c2*x^2 with the least worst-case error, and that error.
+
+    The best quadratic touches its worst error with alternating signs at four
+    points. Each quadruple gives the quadratic whose errors there are equal
+    and alternate, and the quadruple whose quadratic has the least worst
+    error over every point is kept.
+    """
+    if len(xs) != len(ys) or len(xs) < 4:
+        raise FitError("at least four points of equal count are needed")
+    if not all(_finite(value) for value in list(xs) + list(ys)):
+        raise FitError("a point is not a finite number")
+    if len(set(xs)) != len(xs):
+        raise FitError("repeated abscissa")
+    points = sorted(zip(xs, ys))
+
+    best = None
+    for quadruple in combinations(points, 4):
+        rows = [[1.0, x, x * x, (-1.0) ** index, y] for index, (x, y) in enumerate(quadruple)]
+        c0, c1, c2, _ = _solve(rows)
+        worst = max(abs(y - (c0 + c1 * x + c2 * x * x)) for x, y in points)
+        if best is None or worst < best[3]:
+            best = (c0, c1, c2, worst)
+    return best
+
+
+def _solve(rows):
+    # Gauss elimination with partial pivoting on an augmented matrix
+    size = len(rows)
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise FitError("singular system")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][index] * solution[index] for index in range(row + 1, size))
+        solution[row] = (rows[row][size] - known) / rows[row][row]
+    return solution
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def delay_share(mu, ratio):

@@ -37,6 +37,22 @@ class Design:
             raise TrimError("design constants out of their physical range")
 
 
+@dataclass(frozen=True)
+class Correction:
+    """Corrected reading law T = c0 + c1*mu + c2*mu^2, fitted on the typical part."""
+    c0: float
+    c1: float
+    c2: float
+
+    def __post_init__(self):
+        for name in ("c0", "c1", "c2"):
+            if not _finite(getattr(self, name)):
+                raise TrimError(f"correction constant {name} is not a finite number")
+        # the law must rise over the whole of 0 < mu < 1, or two results read alike
+        if self.c1 <= 0 or self.c1 + 2 * self.c2 <= 0:
+            raise TrimError("correction constants do not give a rising law over 0 < mu < 1")
+
+
 def _finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -47,6 +63,10 @@ def _finite(value):
 
 def reading_c(mu, design):
     return design.slope_c * mu + design.offset_c
+
+
+def corrected_c(mu, correction):
+    return correction.c0 + (correction.c1 + correction.c2 * mu) * mu
 
 
 def mu_from_reading(code_reading):

@@ -14,12 +14,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pantherm.fit import delay_share, minimax_line, trim_step        # noqa: E402
+from pantherm.fit import (delay_share, minimax_line,                 # noqa: E402
+                          minimax_quadratic, trim_step)
 from pantherm.sim import (ROOT, TYPICAL_FOLDER, TYPICAL_VDD,        # noqa: E402
                           TYPICAL_VDDD, measure_mu, typical_inputs)
 from pantherm.trim import CENTRE_CODE, CODES                         # noqa: E402
 
-TEMPS   = (-40, -15, 10, 27, 50, 75, 100, 125)
+TEMPS   = (-40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115, 125)
 OUTPUT  = ROOT / "pantherm" / "constants.py"
 
 def render(values):
@@ -31,7 +32,7 @@ def render(values):
         "# typical corner (3.3 V, 1.2 V, no mismatch), with bandgap and trim as",
         "# schematics and ramp_pair extracted. Do not edit by hand.",
         "",
-        "from pantherm.trim import Design",
+        "from pantherm.trim import Correction, Design",
         "",
         "DESIGN = Design(",
         f"    mu_target   = {values['mu_target']:.7f},",
@@ -43,6 +44,16 @@ def render(values):
         "",
         f"# worst error of the reading line over {TEMPS[0]} to {TEMPS[-1]} C: "
         f"{values['line_error_c']:.3f} C",
+        "",
+        "CORRECTION = Correction(",
+        f"    c0 = {values['c0']:.4f},",
+        f"    c1 = {values['c1']:.4f},",
+        f"    c2 = {values['c2']:.4f},",
+        ")",
+        "",
+        f"# worst error of the corrected law over {TEMPS[0]} to {TEMPS[-1]} C: "
+        f"{values['corrected_error_c']:.3f} C",
+        f"# fitted at {', '.join(str(temp) for temp in TEMPS)} C",
         "",
     ]
     return "\n".join(lines)
@@ -69,9 +80,12 @@ def main():
     centre = results["t27"]
     share = delay_share(centre["mu"], centre["vptat"] / centre["vref"])
     step = trim_step(results["code0"]["mu"], results[f"code{CODES - 1}"]["mu"], CODES - 1, share)
-    slope, offset, worst = minimax_line([results[f"t{temp}"]["mu"] for temp in TEMPS], TEMPS)
+    mus = [results[f"t{temp}"]["mu"] for temp in TEMPS]
+    slope, offset, line_worst = minimax_line(mus, TEMPS)
+    c0, c1, c2, corrected_worst = minimax_quadratic(mus, TEMPS)
     values = {"mu_target": centre["mu"], "step": step, "delay_share": share,
-              "slope_c": slope, "offset_c": offset, "line_error_c": worst}
+              "slope_c": slope, "offset_c": offset, "line_error_c": line_worst,
+              "c0": c0, "c1": c1, "c2": c2, "corrected_error_c": corrected_worst}
 
     for name, _, _ in runs:
         result = results[name]
