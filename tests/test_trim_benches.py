@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from pantherm.constants import DESIGN
-from pantherm.trim import CENTRE_CODE, exact_code
+from pantherm.trim import CENTRE_CODE, Correction, exact_code
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -86,9 +86,18 @@ def test_trim_bench_reuses_the_run_at_code_16(monkeypatch, tmp_path, capsys):
 # Reading bench
 # ------------------------------------------------------------------------------
 
+# known quadratic law, so the corrected figure does not follow the fitted constants
+PART_LAW = Correction(c0=-280.0, c1=400.0, c2=32.0)
+
+
+def part_law_c(mu):
+    return -280 + 400 * mu + 32 * mu ** 2
+
+
 def reading_bench(monkeypatch):
     bench = load("reading")
     monkeypatch.setattr(bench, "require_extracted", lambda netlist, cell: None)
+    monkeypatch.setattr(bench, "CORRECTION", PART_LAW)
     return bench
 
 
@@ -102,6 +111,7 @@ def test_reading_bench_reuses_the_soak_at_its_own_condition(monkeypatch, tmp_pat
     printed = figures(capsys.readouterr().out)
     assert printed["error_c"] == pytest.approx(
         DESIGN.slope_c * DESIGN.mu_target + DESIGN.offset_c - 27, abs=1e-4)
+    assert printed["error_corrected_c"] == pytest.approx(part_law_c(DESIGN.mu_target) - 27, abs=1e-4)
 
 
 @pytest.mark.parametrize("temp, vdd, vddd", [(125, 3.6, 1.32), (27, 3.6, 1.32), (27, 3.3, 1.08)])
@@ -119,3 +129,5 @@ def test_reading_bench_reads_any_other_condition(monkeypatch, tmp_path, capsys, 
     printed = figures(capsys.readouterr().out)
     assert printed["error_c"] == pytest.approx(
         DESIGN.slope_c * mu_at_code(CENTRE_CODE, temp) + DESIGN.offset_c - temp, abs=1e-4)
+    assert printed["error_corrected_c"] == pytest.approx(
+        part_law_c(mu_at_code(CENTRE_CODE, temp)) - temp, abs=1e-4)

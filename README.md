@@ -77,10 +77,15 @@ LVS match of its 220 devices. The six planted faults (two trim bits swapped in t
 tree, both start-up injectors disconnected, two trim pins swapped where the top level
 joins the trim block, a full-scale end count that wraps to zero, a missing via on the ramp
 capacitors, and the comparator's O2 hold drawn on the wrong node, in schematic and layout)
-were each caught. At the typical corner and 27 C, with ramp_pair extracted, the period
-ratio is 0.70377 (`make constants`). The reading line is T = 430.34·mu - 276.22 C, with a
-worst error of 0.41 C over -40 to 125 C on the typical part. The list of rows not yet met
-is `signoff/pending`.
+were each caught. A seventh fault, added after that run, subtracts the squared term of the
+corrected law where the host computes the reading. It is caught by the reading law's own
+test, which passes on a clean copy and fails with the patch, as checked on a copy by hand
+with pytest. At the typical corner and 27 C, with ramp_pair extracted, the period
+ratio is 0.70377 (`make constants`). The reading line is T = 430.34·mu - 276.23 C, with a
+worst error of 0.40 C over -40 to 125 C on the typical part, and the corrected law of the
+host (section 2) brings that to 0.039 C. Both come from the refit at 13 temperatures on
+commit e07c50b, which the CI run above predates. The list of rows not yet met is
+`signoff/pending`.
 
 The supply figures of the macro are gathered in the next table. The transistor figures
 come from the CI run above, and the logic figures are estimates from the flow's power
@@ -170,6 +175,17 @@ estimates (`make flow`, about 5 minutes on two threads, which writes only under 
 `make layout` draws it into build/gds/ramp_pair.gds with KLayout, and `make layout-png`
 remakes the committed picture layout/ramp_pair.png. `.ci/run` installs what is missing and
 runs it from a clean build.
+
+The host reads a trimmed part with the corrected law, T = c0 + c1·mu + c2·mu² with
+mu = result/8192, or with the specification's line when `--line` is given:
+
+    python3 -m pantherm.reading 5765
+    python3 -m pantherm.reading 5765 --line
+
+It prints the temperature in C. A result that is not a decimal integer, lies outside 0 to
+8191, is empty (0) or is saturated (8191) is rejected with a one-line message and exit
+status 2. The constants of both laws are in pantherm/constants.py, and the reading bench
+prints the error of each (error_c and error_corrected_c).
 
 The records below are too long for CI and are made by hand. Each writes its figures,
 misses too, with the command that made it, to doc/records/:

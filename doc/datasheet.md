@@ -16,11 +16,12 @@ over each period. Both converters share the charge current and the capacitor siz
 the period ratio is mu = Tp/Tr, close to VPTAT/VREF. The conversion logic counts VREF
 periods while 8192 PTAT periods pass, so the code is 8192·mu, and the reading is
 
-    T = 430.34·code/8192 - 276.22 C
+    T = 430.34·code/8192 - 276.23 C
 
 with both constants fixed at design for every part. The comparator delay does not cancel
 in mu. It is part of the constants, which were fitted on the typical part with the
-converters extracted.
+converters extracted. The host can read with a corrected quadratic law instead (section
+5.1).
 
 The analog macro is powered down whenever the logic is idle, so between conversions it
 draws well under 1 uA. Each conversion begins with a wake-up wait of 512 clk periods, in
@@ -138,13 +139,14 @@ The typical part at trim code 16 gives the periods, codes and readings of the ne
 table. They come from one period run at each temperature (typical corner, schematic,
 ramp_pair extracted, record "Oscillator periods and conversion time", `make periods`).
 The code is 8192·mu before rounding. The reading follows the minimax line, so the
-typical part itself reads a few tenths of a degree off.
+typical part itself reads a few tenths of a degree off. The corrected reading follows the
+law of section 5.1, and both readings use the constants of commit e07c50b.
 
-| Temperature (C) | Tp (ns) | Tr (ns) | mu       | Code   | Reading (C) |
-|-----------------|---------|---------|----------|--------|-------------|
-| -40             | 956.56  | 1739.66 | 0.549858 | 4504.4 | -39.59      |
-| 27              | 968.66  | 1376.40 | 0.703766 | 5765.3 | 26.64       |
-| 125             | 991.92  | 1062.84 | 0.933275 | 7645.4 | 125.41      |
+| Temperature (C) | Tp (ns) | Tr (ns) | mu       | Code   | Reading (C) | Corrected (C) |
+|-----------------|---------|---------|----------|--------|-------------|---------------|
+| -40             | 956.56  | 1739.66 | 0.549858 | 4504.4 | -39.60      | -40.02        |
+| 27              | 968.66  | 1376.40 | 0.703766 | 5765.3 | 26.63       | 27.03         |
+| 125             | 991.92  | 1062.84 | 0.933275 | 7645.4 | 125.40      | 125.04        |
 
 The transfer curve (code and reading against temperature) and the error after trim
 against temperature are shown below, with one curve at each corner. They come from the
@@ -161,6 +163,41 @@ row (section 4) gives -0.38 to +0.53 C at -40, 27 and 125 C at the three corners
 ![Code and reading against temperature, model](plots/transfer.png)
 
 ![Error after one trim at 27 C against temperature, model](plots/error.png)
+
+### 5.1 Corrected reading law
+
+The line leaves the curvature of VBE and of the comparator delay share in the reading,
+about ±0.40 C on the typical part. A host that can afford a multiply reads instead with
+
+    T = c0 + c1·mu + c2·mu²,   mu = code/8192
+
+whose constants are a minimax fit of their own, so they are not the line's A and B with a
+squared term added. Both laws were fitted by `make constants` (tools/fit_constants.py,
+commit e07c50b) on the typical part, bandgap and trim schematic, ramp_pair extracted, at
+-40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115 and 125 C, with the constants and worst
+errors of the next table.
+
+| Law       | Constants                                        | Worst error, -40 to 125 C |
+|-----------|--------------------------------------------------|---------------------------|
+| Line      | A = 430.3413, B = -276.2285                      | 0.398 C                   |
+| Corrected | c0 = -288.3167, c1 = 463.9678, c2 = -22.5650     | 0.039 C                   |
+
+The residual is that of the typical part at its own points. A trimmed part at another
+corner keeps the error of its own curvature and supply, which the reading bench gives for
+both laws at -40, 27 and 125 C (rows reading_error and reading_error_corrected). At tt
+alone (`signoff sim signoff/pantherm.toml reading --corner tt`, commit e07c50b, ramp_pair
+extracted, bandgap and trim schematic) it gave the errors of the next table. The slow and
+fast corners have not yet been run with the corrected law.
+
+| Temperature (C) | Line (C) | Corrected (C) |
+|-----------------|----------|---------------|
+| -40             | +0.398   | -0.023        |
+| 27              | -0.369   | +0.032        |
+| 125             | +0.398   | +0.039        |
+
+The host command prints the corrected reading of a 13-bit result, or the line's with `--line`:
+
+    python3 -m pantherm.reading 5765
 
 ## 6 Reference voltage
 
@@ -321,10 +358,10 @@ bandgap and trim as schematics and ramp_pair extracted.
 | step s         | 0.0016586 | VPTAT ratio of adjacent codes, less one   |
 | delay_share d  | 0.0328539 | comparator delay as a share of VREF       |
 | A              | 430.3413  | slope of the reading law, C               |
-| B              | -276.2185 | offset of the reading law, C              |
+| B              | -276.2285 | offset of the reading law, C              |
 
 By design, codes 0 to 31 move the reading by about -8.0 to +7.5 C from code 16. The reading line is
-a minimax line over -40 to 125 C on the typical part, whose worst error is 0.41 C, so a
+a minimax line over -40 to 125 C on the typical part, whose worst error is 0.40 C, so a
 trimmed part may read up to about that much off at 27 C itself.
 
 ## 11 Layout
