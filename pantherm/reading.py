@@ -19,7 +19,8 @@ def parse_result(text):
         raise ReadingError(f"conversion result {text!r} is not a decimal integer")
     result = int(text)
     if not 0 <= result < FULL_SCALE:
-        raise ReadingError(f"conversion result {result} is outside the 13-bit range 0 to {FULL_SCALE - 1}")
+        raise ReadingError(
+            f"conversion result {result} is outside the 13-bit range 0 to {FULL_SCALE - 1}")
     if result == 0:
         raise ReadingError("conversion result 0 is empty")
     if result == FULL_SCALE - 1:

@@ -64,7 +64,8 @@ def test_garbled_result(text, capsys):
 
 
 @pytest.mark.parametrize("text, says", [
-    ("0", "empty"), ("8191", "saturated"), ("8192", "13-bit"), ("-1", "13-bit"), ("100000", "13-bit"),
+    ("0", "empty"), ("8191", "saturated"),
+    ("8192", "13-bit"), ("-1", "13-bit"), ("100000", "13-bit"),
 ])
 def test_result_out_of_range(text, says, capsys):
     assert main([text], design=LINE, correction=PART) == 2
