@@ -22,8 +22,8 @@ KLAYOUT  ?= klayout
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all rtl rtl-test logic-bench reset-test flow model-convert layout extract layout-png test \
-        constants-check pytest signoff convert constants crossings spread lock transfer periods noise \
-        vref plots clean
+        constants-check pytest signoff convert constants crossings spread split lock transfer periods \
+        noise vref plots clean
 
 all: rtl layout
 
@@ -190,6 +190,19 @@ crossings: rtl layout
 spread: rtl layout
 	$(call record,spread,Reading spread after one trim,\
 	  $(SIGNOFF) sim -j 5 $(RECORDS) spread --corner tt --samples 16)
+
+# post-trim spread split by source, two ngspice runs at a time
+SPLIT := $(PYTHON) tools/split_spread.py
+
+split: extract
+	$(SPLIT) ops --corner tt --seeds 24 --jobs 2
+	$(SPLIT) ops --corner ss_cold --seeds 12 --jobs 2
+	$(SPLIT) ops --corner ff_hot --seeds 12 --jobs 2
+	$(SPLIT) charge --corner tt --seeds 24 --jobs 2
+	$(SPLIT) charge --corner ss_cold --seeds 24 --jobs 2
+	$(SPLIT) charge --corner ff_hot --seeds 24 --jobs 2
+	$(SPLIT) comparators --seeds 8 --jobs 2
+	$(SPLIT) report
 
 # the typical part near mu = 2/3, three long runs
 lock: rtl layout
