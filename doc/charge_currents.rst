@@ -22,8 +22,11 @@ at each process corner, made with
 
 ``signoff sim signoff/pantherm.toml charge_ratio --corner tt --samples 50``
 
-and the same command with ``--corner ss_cold`` and ``--corner ff_hot``. The reading moves by
-about 3 C per percent of mu, which gives the last two columns.
+and the same command with ``--corner ss_cold`` and ``--corner ff_hot``. The drift scales
+the PTAT term of mu, A·x/(1 + d) with x the typical VPTAT/VREF at each end, so the reading
+moves by about 2.24 C per percent of drift at -40 C and 3.89 C per percent at 125 C
+(operating points of the typical part at tt, pantherm bandgap mismatch, section 7). That
+gives the last two columns.
 
 .. list-table::
    :header-rows: 1
@@ -38,30 +41,31 @@ about 3 C per percent of mu, which gives the last two columns.
      - 0.312 %
      - 0.082 %
      - 0.075 %
-     - 0.74 C
-     - 0.67 C
+     - 0.55 C
+     - 0.87 C
    * - ss_cold
      - 0.309 %
      - 0.081 %
      - 0.074 %
-     - 0.73 C
-     - 0.67 C
+     - 0.54 C
+     - 0.86 C
    * - ff_hot
      - 0.315 %
      - 0.083 %
      - 0.075 %
-     - 0.74 C
-     - 0.68 C
+     - 0.56 C
+     - 0.88 C
 
-The largest single drift among the 150 samples is 0.20 % of mu (0.6 C). The bench leaves
-out the bias mirror's own mismatch, which is common to both copies and cancels in the
-ratio.
+The largest single drift among the 150 samples is 0.20 % of mu, which reads as 0.45 C at
+-40 C or 0.78 C at 125 C. The bench leaves out the bias mirror's own mismatch, which is
+common to both copies and cancels in the ratio.
 
 3 Decision
 ==========
 
-The post-trim 3 sigma from this source is 0.74 C at most, below 1 C, so neither cure is
-built. Exchanging the two charge sources between the converters at every conversion half
-would add switches and a control line to ramp_pair and a second steering path in each
-converter. Degenerating every PTAT copy with 0.3 V of rppd would touch every copy in all
-three blocks and needs about 120 kohm a copy. Both stay recorded in the pending list.
+The post-trim 3 sigma from this source is 0.88 C at most (125 C), below 1 C, so neither
+cure is built. Exchanging the two charge sources between the converters at every
+conversion half would add switches and a control line to ramp_pair and a second steering
+path in each converter. Degenerating every PTAT copy with 0.3 V of rppd would touch every
+copy in all three blocks and needs about 120 kohm a copy. Both stay recorded in the
+pending list.

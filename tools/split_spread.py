@@ -125,6 +125,14 @@ def op_names():
 
 
 def run_op(job):
+    """One sample; a failed run is kept as its message, so the others still count."""
+    try:
+        return solve_op(job)
+    except (SimulationError, SplitError) as error:
+        return job[0], job[2], job[3], None, str(error)
+
+
+def solve_op(job):
     corner_name, corner, group, seed = job
     folder = OUT / "ops" / corner_name / group / f"seed_{seed}"
     keep = none_switched if seed == 0 else GROUPS[group][1]
@@ -156,6 +164,10 @@ def command_ops(args):
     started = time.time()
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for corner_name, group, seed, sample, cpu in pool.map(run_op, jobs):
+            if sample is None:
+                print(f"{corner_name} {group} seed {seed} failed: {cpu}")
+                results.setdefault("failed", {}).setdefault(group, {})[str(seed)] = cpu
+                continue
             results["runs"].setdefault(group, {})[str(seed)] = {"sample": sample, "cpu_s": cpu}
     results["wall_s"] = time.time() - started
     write_json(OUT / f"ops_{args.corner}.json", results)
@@ -250,7 +262,8 @@ def command_comparators(args):
 def command_charge(args):
     folder = OUT / f"charge_{args.corner}"
     command = ["signoff", "sim", "-j", str(args.jobs), "signoff/pantherm.toml", "charge_ratio",
-               "--corner", args.corner, "--samples", str(args.seeds), "--out", str(folder)]
+               "--corner", args.corner, "--samples", str(args.seeds),
+               "--out", str(folder.relative_to(ROOT))]
     before = cpu_seconds()
     subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     cpu = cpu_seconds() - before
@@ -328,7 +341,9 @@ def op_errors(ops):
             row = {"seed": int(seed), "code": read["code"], "outside": read["outside"],
                    "untrimmed_c": read["untrimmed_c"] - typical["untrimmed_c"]}
             for end in ENDS:
-                row[f"applied_{end}"] = read[f"error_{end}_c"] - typical[f"error_{end}_c"]
+                # against the typical part's exact code, so the applied error keeps
+                # the sample's whole quantisation and none of the typical part's
+                row[f"applied_{end}"] = read[f"error_{end}_c"] - typical[f"exact_{end}_c"]
                 row[f"exact_{end}"] = read[f"exact_{end}_c"] - typical[f"exact_{end}_c"]
                 row[f"quant_{end}"] = read[f"error_{end}_c"] - read[f"exact_{end}_c"]
             rows.append(row)
@@ -441,6 +456,10 @@ def command_report(args):
                 f"{sigma(r['exact_cold'] for r in rows):.3f} | {sigma(r['exact_hot'] for r in rows):.3f} | "
                 f"{sigma(r['applied_cold'] for r in rows):.3f} | {sigma(r['applied_hot'] for r in rows):.3f} | "
                 f"{min(codes)} to {max(codes)}{' (outside)' if any(r['outside'] for r in rows) else ''} |")
+        for group, failures in ops.get("failed", {}).items():
+            for seed, message in failures.items():
+                lines.append(f"| {GROUPS[group][0] if group in GROUPS else group}, seed {seed} "
+                             f"| failed: {message} | | | | | |")
         rows = table.get("all")
         if rows:
             lines.append(f"| Trim quantisation (applied minus exact code, all sources) | | "
