@@ -399,9 +399,10 @@ against the post-trim spread record of section 5 (16 samples, sigma known to ±1
      - 0.60
      - 0.54
 
-The split accounts for the record at both ends. The ramp capacitors and the charge
-switches were not given a group of their own. Their share is left inside the agreement
-of the sum with the record.
+The split accounts for the record at both ends. The comparator share holds the rounding
+of its own seeds' codes, so the sum counts a little of the rounding twice. The ramp
+capacitors and the charge switches were not given a group of their own. Their share is
+left inside the agreement of the sum with the record.
 
 7.5 What a cure must take
 -------------------------

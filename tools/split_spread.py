@@ -417,7 +417,7 @@ def command_report(args):
     record = spread_sigmas()
     models = mismatch_header(read_corners(LIMITS)["tt"], "tt", "N", "$MODELS").splitlines()[1:]
     lines += ["Every run loads the kit's mismatch sections of its corner, as the sample headers "
-              "of signoff do. At tt they are:", "", "```", *models, "```", "",
+              "of signoff do, with $MODELS the kit's ngspice model folder. At tt they are:", "", "```", *models, "```", "",
               "ss_cold loads mos_ss, res_wcs, cap_wcs and hbt_wcs, and ff_hot mos_ff, res_bcs, "
               "cap_bcs and hbt_bcs, each with the suffix _mismatch. A group keeps its draws and "
               "every other kit instance gets mm_ok=0. Seed 0 has mm_ok=0 everywhere and is the "
