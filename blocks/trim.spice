@@ -10,13 +10,13 @@
 * Same pair as the core mirror (XMP and XMPC in the bandgap), so each copy
 * gives the core branch current.
 XMPREF1   REFS1 VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
-XMPCREF1  VREF  VBPC  REFS1 VDDA sg13_hv_pmos w=4u l=4u
+XMPCREF1  R31   VBPC  REFS1 VDDA sg13_hv_pmos w=4u l=4u
 XMPREF2   REFS2 VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
-XMPCREF2  VREF  VBPC  REFS2 VDDA sg13_hv_pmos w=4u l=4u
+XMPCREF2  R31   VBPC  REFS2 VDDA sg13_hv_pmos w=4u l=4u
 XMPREF3   REFS3 VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
-XMPCREF3  VREF  VBPC  REFS3 VDDA sg13_hv_pmos w=4u l=4u
+XMPCREF3  R31   VBPC  REFS3 VDDA sg13_hv_pmos w=4u l=4u
 XMPREF4   REFS4 VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
-XMPCREF4  VREF  VBPC  REFS4 VDDA sg13_hv_pmos w=4u l=4u
+XMPCREF4  R31   VBPC  REFS4 VDDA sg13_hv_pmos w=4u l=4u
 XMPPT1    PTS1  VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
 XMPCPT1   T31   VBPC  PTS1  VDDA sg13_hv_pmos w=4u l=4u
 XMPPT2    PTS2  VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
@@ -27,13 +27,48 @@ XMPPT4    PTS4  VBP   VDDA  VDDA sg13_hv_pmos w=4u l=8u
 XMPCPT4   T31   VBPC  PTS4  VDDA sg13_hv_pmos w=4u l=4u
 
 * ------------------------------------------------------------------------------
-* VREF string
+* VREF string, 32 taps
 * ------------------------------------------------------------------------------
-* Length sets VREF to 1.05 V at 27 C, a little above the npn13G2 zero-TC
-* point, so that VPTAT/VREF at code 31 and 125 C stays below 0.965 at ff_hot
-* while VPTAT at code 0 and -40 C stays above 0.548 V. The drift stays
-* within 20 ppm/C.
-XRREF  VREF  E3  VSS rppd w=2u l=308u
+* Each code scales the PTAT share of VREF by 0.6 times the VPTAT step (0.100 %
+* against 0.167 %), so the trim moves the PTAT current as well as VPTAT. An area
+* error of Q1 and Q2, or an offset of the core mirror, then leaves 0.4 of its
+* slope error in VREF after the trim. A full share would cancel it, but would
+* shrink the trim range to 0.62 of its present reach, and the weakest sample of
+* the trim bench at ss_cold (about -5.5 C) would fall outside. 0.6 keeps 0.77
+* of the reach. Tap 16 equals the former single resistor (w=2u l=308u), so VREF
+* stays at 1.05 V at 27 C and code 16. The steps are w=8u to keep them near 1u.
+XRR00  R00   E3  VSS rppd w=2u l=303.135u
+XRR01  R01   R00 VSS rppd w=8u l=0.929u
+XRR02  R02   R01 VSS rppd w=8u l=0.931u
+XRR03  R03   R02 VSS rppd w=8u l=0.933u
+XRR04  R04   R03 VSS rppd w=8u l=0.935u
+XRR05  R05   R04 VSS rppd w=8u l=0.937u
+XRR06  R06   R05 VSS rppd w=8u l=0.939u
+XRR07  R07   R06 VSS rppd w=8u l=0.941u
+XRR08  R08   R07 VSS rppd w=8u l=0.943u
+XRR09  R09   R08 VSS rppd w=8u l=0.945u
+XRR10  R10   R09 VSS rppd w=8u l=0.947u
+XRR11  R11   R10 VSS rppd w=8u l=0.949u
+XRR12  R12   R11 VSS rppd w=8u l=0.951u
+XRR13  R13   R12 VSS rppd w=8u l=0.953u
+XRR14  R14   R13 VSS rppd w=8u l=0.955u
+XRR15  R15   R14 VSS rppd w=8u l=0.957u
+XRR16  R16   R15 VSS rppd w=8u l=0.959u
+XRR17  R17   R16 VSS rppd w=8u l=0.961u
+XRR18  R18   R17 VSS rppd w=8u l=0.963u
+XRR19  R19   R18 VSS rppd w=8u l=0.965u
+XRR20  R20   R19 VSS rppd w=8u l=0.968u
+XRR21  R21   R20 VSS rppd w=8u l=0.970u
+XRR22  R22   R21 VSS rppd w=8u l=0.972u
+XRR23  R23   R22 VSS rppd w=8u l=0.974u
+XRR24  R24   R23 VSS rppd w=8u l=0.976u
+XRR25  R25   R24 VSS rppd w=8u l=0.978u
+XRR26  R26   R25 VSS rppd w=8u l=0.980u
+XRR27  R27   R26 VSS rppd w=8u l=0.982u
+XRR28  R28   R27 VSS rppd w=8u l=0.984u
+XRR29  R29   R28 VSS rppd w=8u l=0.986u
+XRR30  R30   R29 VSS rppd w=8u l=0.988u
+XRR31  R31   R30 VSS rppd w=8u l=0.991u
 
 * ------------------------------------------------------------------------------
 * VPTAT string, 32 taps
@@ -178,11 +213,85 @@ XSW4_00 VPTAT  SEL4N N4_00  VSS sg13_hv_nmos w=1u l=0.5u
 XSW4_01 VPTAT  SEL4  N4_01  VSS sg13_hv_nmos w=1u l=0.5u
 
 * ------------------------------------------------------------------------------
+* VREF tap tree
+* ------------------------------------------------------------------------------
+* Same tree and sizes as the VPTAT tree, so both inputs of the converters see the
+* same source resistance.
+* level 0
+XSR0_00 M1_00  SEL0N R00    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_01 M1_00  SEL0  R01    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_02 M1_01  SEL0N R02    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_03 M1_01  SEL0  R03    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_04 M1_02  SEL0N R04    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_05 M1_02  SEL0  R05    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_06 M1_03  SEL0N R06    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_07 M1_03  SEL0  R07    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_08 M1_04  SEL0N R08    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_09 M1_04  SEL0  R09    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_10 M1_05  SEL0N R10    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_11 M1_05  SEL0  R11    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_12 M1_06  SEL0N R12    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_13 M1_06  SEL0  R13    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_14 M1_07  SEL0N R14    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_15 M1_07  SEL0  R15    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_16 M1_08  SEL0N R16    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_17 M1_08  SEL0  R17    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_18 M1_09  SEL0N R18    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_19 M1_09  SEL0  R19    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_20 M1_10  SEL0N R20    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_21 M1_10  SEL0  R21    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_22 M1_11  SEL0N R22    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_23 M1_11  SEL0  R23    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_24 M1_12  SEL0N R24    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_25 M1_12  SEL0  R25    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_26 M1_13  SEL0N R26    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_27 M1_13  SEL0  R27    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_28 M1_14  SEL0N R28    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_29 M1_14  SEL0  R29    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_30 M1_15  SEL0N R30    VSS sg13_hv_nmos w=1u l=0.5u
+XSR0_31 M1_15  SEL0  R31    VSS sg13_hv_nmos w=1u l=0.5u
+* level 1
+XSR1_00 M2_00  SEL1N M1_00  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_01 M2_00  SEL1  M1_01  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_02 M2_01  SEL1N M1_02  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_03 M2_01  SEL1  M1_03  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_04 M2_02  SEL1N M1_04  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_05 M2_02  SEL1  M1_05  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_06 M2_03  SEL1N M1_06  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_07 M2_03  SEL1  M1_07  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_08 M2_04  SEL1N M1_08  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_09 M2_04  SEL1  M1_09  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_10 M2_05  SEL1N M1_10  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_11 M2_05  SEL1  M1_11  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_12 M2_06  SEL1N M1_12  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_13 M2_06  SEL1  M1_13  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_14 M2_07  SEL1N M1_14  VSS sg13_hv_nmos w=1u l=0.5u
+XSR1_15 M2_07  SEL1  M1_15  VSS sg13_hv_nmos w=1u l=0.5u
+* level 2
+XSR2_00 M3_00  SEL2N M2_00  VSS sg13_hv_nmos w=1u l=0.5u
+XSR2_01 M3_00  SEL2  M2_01  VSS sg13_hv_nmos w=1u l=0.5u
+XSR2_02 M3_01  SEL2N M2_02  VSS sg13_hv_nmos w=1u l=0.5u
+XSR2_03 M3_01  SEL2  M2_03  VSS sg13_hv_nmos w=1u l=0.5u
+XSR2_04 M3_02  SEL2N M2_04  VSS sg13_hv_nmos w=1u l=0.5u
+XSR2_05 M3_02  SEL2  M2_05  VSS sg13_hv_nmos w=1u l=0.5u
+XSR2_06 M3_03  SEL2N M2_06  VSS sg13_hv_nmos w=1u l=0.5u
+XSR2_07 M3_03  SEL2  M2_07  VSS sg13_hv_nmos w=1u l=0.5u
+* level 3
+XSR3_00 M4_00  SEL3N M3_00  VSS sg13_hv_nmos w=1u l=0.5u
+XSR3_01 M4_00  SEL3  M3_01  VSS sg13_hv_nmos w=1u l=0.5u
+XSR3_02 M4_01  SEL3N M3_02  VSS sg13_hv_nmos w=1u l=0.5u
+XSR3_03 M4_01  SEL3  M3_03  VSS sg13_hv_nmos w=1u l=0.5u
+* level 4
+XSR4_00 VREF   SEL4N M4_00  VSS sg13_hv_nmos w=1u l=0.5u
+XSR4_01 VREF   SEL4  M4_01  VSS sg13_hv_nmos w=1u l=0.5u
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 CW1    VREF   VSS 10f
 CW2    VPTAT  VSS 10f
 CW3    T31    VSS 5f
+CW4    R31    VSS 5f
 CWS0   SEL0   VSS 5f
 CWSN0  SEL0N  VSS 5f
 CWS1   SEL1   VSS 5f
