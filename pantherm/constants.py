@@ -8,11 +8,11 @@
 from pantherm.trim import Design
 
 DESIGN = Design(
-    mu_target   = 0.7037663,
-    step        = 0.0016586,
-    delay_share = 0.0328539,
-    slope_c     = 430.3413,
-    offset_c    = -276.2185,
+    mu_target   = 0.7036232,
+    step        = 0.0012712,
+    delay_share = 0.0323778,
+    slope_c     = 430.2149,
+    offset_c    = -276.0778,
 )
 
-# worst error of the reading line over -40 to 125 C: 0.408 C
+# worst error of the reading line over -40 to 125 C: 0.420 C
