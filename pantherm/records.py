@@ -84,3 +84,74 @@ def write_failure(path, title, make, command, reason):
         f"The run failed and gave no figures: {reason}",
         "",
     ]))
+
+
+# ------------------------------------------------------------------------------
+# Spread after trim
+# ------------------------------------------------------------------------------
+
+SPREAD_FIGURES = ("untrimmed_c", "code", "out_of_range", "error_cold_c", "error_hot_c",
+                  "error_corrected_cold_c", "error_corrected_hot_c")
+
+
+def read_figures(text, names, source="log"):
+    """Figures printed as 'name = number', each of names exactly once."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2 or parts[0].strip() not in names:
+            continue
+        name = parts[0].strip()
+        if name in found:
+            raise RecordError(f"{source}: {name} is printed twice")
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise RecordError(f"{source}: {name} = {parts[1].strip()!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{source}: {name} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{source}: no {', '.join(missing)}")
+    return found
+
+
+def band(values):
+    """Mean, sample sigma and the band of mean plus and minus 3 sigma."""
+    values = list(values)
+    if len(values) < 2:
+        raise RecordError(f"a sigma needs two samples or more, got {len(values)}")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return {"count": len(values), "mean": mean, "sigma": sigma,
+            "low": mean - 3 * sigma, "high": mean + 3 * sigma,
+            "least": min(values), "greatest": max(values)}
+
+
+def read_spread_runs(folder):
+    """Figures and seed of every sample of a spread run, by corner and sample.
+
+    folder is the --out folder of a signoff sim of the spread bench.
+    """
+    runs = Path(folder) / "spec" / "spread"
+    if not runs.is_dir():
+        raise RecordError(f"{runs} is missing; run make spread")
+    samples = {}
+    for run in sorted(runs.iterdir()):
+        corner, separator, number = run.name.rpartition("_sample_")
+        if not separator or not corner or not number.isdigit():
+            raise RecordError(f"{run}: not a sample folder")
+        log, header = run / "command.log", run / "header.spice"
+        if not log.exists() or not header.exists():
+            raise RecordError(f"{run}: no command.log or header.spice")
+        seeds = [word.split("=", 1)[1] for line in header.read_text().splitlines()
+                 if line.lower().startswith(".option") for word in line.split()
+                 if word.lower().startswith("seed=")]
+        if len(seeds) != 1 or not seeds[0].isdigit():
+            raise RecordError(f"{header}: no single seed")
+        figures = read_figures(log.read_text(errors="replace"), SPREAD_FIGURES, str(log))
+        samples.setdefault(corner, {})[int(number)] = dict(figures, seed=int(seeds[0]))
+    if not samples:
+        raise RecordError(f"{runs} holds no samples")
+    return samples

@@ -3,11 +3,13 @@
 # ==============================================================================
 
 import importlib.util
+import shutil
 from pathlib import Path
 
 import pytest
 
-from pantherm.records import RecordError, read_transfer, read_vref, write_failure
+from pantherm.records import (RecordError, band, read_spread_runs, read_transfer, read_vref,
+                              write_failure)
 
 CASES = Path(__file__).parent / "cases"
 ROOT  = Path(__file__).parent.parent
@@ -100,3 +102,95 @@ def test_failed_run_is_recorded(tmp_path):
     assert text.startswith("# Reading noise estimate\n")
     assert "Exit status: 1" in text
     assert "no rppd noise vectors" in text
+
+
+# ------------------------------------------------------------------------------
+# Spread after trim
+# ------------------------------------------------------------------------------
+
+def spread_copy(tmp_path):
+    folder = tmp_path / "spread"
+    shutil.copytree(CASES / "spread", folder)
+    return folder
+
+
+def test_spread_case_by_corner_and_sample():
+    samples = read_spread_runs(CASES / "spread")
+    assert sorted(samples) == ["ff_hot", "tt"]
+    assert sorted(samples["tt"]) == [1, 2, 3]
+    assert samples["tt"][2]["seed"] == 2
+    assert samples["tt"][2]["error_hot_c"] == pytest.approx(-0.3)
+    assert samples["tt"][2]["error_corrected_cold_c"] == pytest.approx(0.4)
+    assert samples["ff_hot"][1]["untrimmed_c"] == pytest.approx(-0.5)
+
+
+def test_band_known_answer():
+    stats = band([1.0, 3.0])
+    assert stats["mean"] == pytest.approx(2.0)
+    assert stats["sigma"] == pytest.approx(2 ** 0.5)
+    assert stats["low"] == pytest.approx(2.0 - 3 * 2 ** 0.5)
+    assert stats["high"] == pytest.approx(2.0 + 3 * 2 ** 0.5)
+
+
+@pytest.mark.parametrize("values", [[0.3, -0.3, 0.6], [0.6, -0.3, 0.3]])
+def test_band_either_order(values):
+    stats = band(values)
+    assert stats["least"] == pytest.approx(-0.3)
+    assert stats["greatest"] == pytest.approx(0.6)
+    assert stats["mean"] == pytest.approx(0.2)
+    assert stats["sigma"] == pytest.approx(0.458258, abs=1e-6)
+
+
+def test_band_of_one_sample_fails():
+    with pytest.raises(RecordError):
+        band([0.4])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("error_hot_c = -0.3000", "error_hot_c = -0.3O00"),
+    ("error_hot_c = -0.3000\n", ""),
+    ("code = 16\n", "code = 16\ncode = 17\n"),
+    ("error_cold_c = 0.5000", "error_cold_c = nan"),
+])
+def test_garbled_spread_log_fails(tmp_path, old, new):
+    folder = spread_copy(tmp_path)
+    log = folder / "spec" / "spread" / "tt_sample_2" / "command.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    with pytest.raises(RecordError):
+        read_spread_runs(folder)
+
+
+def test_spread_without_seed_fails(tmp_path):
+    folder = spread_copy(tmp_path)
+    header = folder / "spec" / "spread" / "tt_sample_1" / "header.spice"
+    header.write_text("* tt sample 1\n.option num_threads=1\n")
+    with pytest.raises(RecordError):
+        read_spread_runs(folder)
+
+
+def test_missing_spread_run_fails(tmp_path):
+    with pytest.raises(RecordError):
+        read_spread_runs(tmp_path / "none")
+
+
+def test_spread_record_bands(tmp_path):
+    status, log, output = tmp_path / "status", tmp_path / "run.log", tmp_path / "spread.md"
+    status.write_text("0\n")
+    log.write_text("printed figures\n")
+    run = ["--run", str(CASES / "spread"), "sim spread", str(status), str(log)]
+    assert tool("spread_record").main(run + ["--output", str(output)]) == 0
+    text = output.read_text()
+    assert "| tt | line | 125 | 3 | +0.200 | 0.458 | -1.175 | +1.575 | -0.300 | +0.600 | missed |" in text
+    assert "| tt | line | -40 | 3 | +0.300 | 0.200 | -0.300 | +0.900 | +0.100 | +0.500 | met |" in text
+    assert text.index("| tt | line | -40") < text.index("| ff_hot | line | -40")
+
+
+def test_spread_record_fails_on_a_failed_run(tmp_path):
+    status, log, output = tmp_path / "status", tmp_path / "run.log", tmp_path / "spread.md"
+    status.write_text("1\n")
+    log.write_text("")
+    run = ["--run", str(CASES / "spread"), "sim spread", str(status), str(log)]
+    assert tool("spread_record").main(run + ["--output", str(output)]) == 1
+    assert "## Failures" in output.read_text()

@@ -1,0 +1,2 @@
+* tt sample 2
+.option seed=2 num_threads=1
