@@ -90,6 +90,17 @@ fix, block by block.
    which opened only the drain of XMSI, would now leave XMSP to start the core (17.2 us at
    ff, 3.0 V and 125 C in a scratch run), so it opens both.
 
+1.11 Full trim of the PTAT current beyond the trim range
+   A VREF tap that scales the PTAT share of VREF by the whole VPTAT step lets the trim
+   correct the PTAT current itself, which cancels the slope error that an area error of Q1
+   and Q2 leaves after trim. In operating-point runs of bandgap and trim (schematic, seeds
+   1 to 16 at tt, each trimmed to its nearest code) the sigma at 125 C fell from 0.58 to
+   0.28 C, and at -40 C from 0.36 to 0.18 C. Each code then moves the reading by only 0.62
+   of the VPTAT step, so codes 17 to 31 reach about 4.8 C at 27 C in place of 7.7 C. Seed 1
+   at ss_cold reads -4.9 C at 27 C from bandgap and trim alone, before the converters add
+   their share, and would fall outside the range. The tap now takes 0.6 of the VPTAT step,
+   which keeps 0.77 of the reach (0.46 and 0.22 C of sigma in the same runs).
+
 2 Converters
 ============
 
