@@ -1,5 +1,5 @@
 * ==============================================================================
-* trim.spice    reference strings, VPTAT tap tree and level-up
+* trim.spice    reference strings, tap trees and level-up
 * ==============================================================================
 
 .subckt trim VDDA VDDD VSS VBP VBPC E3 VREF VPTAT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -33,10 +33,11 @@ XMPCPT4   T31   VBPC  PTS4  VDDA sg13_hv_pmos w=4u l=4u
 * against 0.167 %), so the trim moves the PTAT current as well as VPTAT. An area
 * error of Q1 and Q2, or an offset of the core mirror, then leaves 0.4 of its
 * slope error in VREF after the trim. A full share would cancel it, but would
-* shrink the trim range to 0.62 of its present reach, and the weakest sample of
-* the trim bench at ss_cold (about -5.5 C) would fall outside. 0.6 keeps 0.77
-* of the reach. Tap 16 equals the former single resistor (w=2u l=308u), so VREF
-* stays at 1.05 V at 27 C and code 16. The steps are w=8u to keep them near 1u.
+* shrink the trim range to 0.62 of its reach, and sample 1 of the trim bench at
+* ss_cold (-4.9 C at 27 C from bandgap and trim alone) would fall outside. 0.6
+* keeps 0.77 of the reach. Tap 16 equals the former single resistor (w=2u
+* l=308u), so VREF stays at 1.05 V at 27 C and code 16. The steps are w=8u to
+* keep them near 1 um long.
 XRR00  R00   E3  VSS rppd w=2u l=303.135u
 XRR01  R01   R00 VSS rppd w=8u l=0.929u
 XRR02  R02   R01 VSS rppd w=8u l=0.931u
