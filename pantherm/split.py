@@ -159,15 +159,26 @@ def mu_of(ratio, design):
 
 
 def ratio_at(taps, vref, code):
-    """VPTAT/VREF at a code that may be fractional, taps spaced geometrically between."""
+    """VPTAT/VREF at a code that may be fractional, taps spaced geometrically between.
+
+    vref is one voltage, or the 32 taps of a VREF string that the trim code
+    also selects.
+    """
+    ptat = _tap_at(taps, code)
+    ref = _tap_at(vref, code) if isinstance(vref, (list, tuple)) else vref
+    if not _positive(ref):
+        raise SplitError("a tap voltage or VREF is not a positive number")
+    return ptat / ref
+
+
+def _tap_at(taps, code):
     if len(taps) != CODES:
         raise SplitError(f"{len(taps)} taps, expected {CODES}")
-    if not all(_positive(value) for value in taps) or not _positive(vref):
+    if not all(_positive(value) for value in taps):
         raise SplitError("a tap voltage or VREF is not a positive number")
     low = min(CODES - 2, max(0, math.floor(code)))
     fraction = code - low
-    value = taps[low] * (taps[low + 1] / taps[low]) ** fraction
-    return value / vref
+    return taps[low] * (taps[low + 1] / taps[low]) ** fraction
 
 
 def trim_and_read(sample, design):

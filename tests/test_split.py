@@ -10,7 +10,7 @@ import pytest
 
 from pantherm.split import (SplitError, comparator_devices, device_widths, mean_over,
                             mismatch_header, mismatch_only, ngspice_figures, read_corners,
-                            sigma, sigma_uncertainty, trim_and_read)
+                            ratio_at, sigma, sigma_uncertainty, trim_and_read)
 from pantherm.trim import Design
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -34,6 +34,18 @@ def part(scale=1.0, offset=0.0):
 # ------------------------------------------------------------------------------
 # Trim and reading
 # ------------------------------------------------------------------------------
+
+def test_vref_string_taps_follow_the_code():
+    taps = [0.7 * 1.002 ** code for code in range(32)]
+    string = [1.0 * 1.001 ** code for code in range(32)]
+    assert ratio_at(taps, string, 16) == pytest.approx(0.7 * 1.001 ** 16, rel=1e-12)
+    assert ratio_at(taps, string, 10.5) == pytest.approx(0.7 * 1.001 ** 10.5, rel=1e-12)
+    assert ratio_at(taps, 1.0, 16) == pytest.approx(0.7 * 1.002 ** 16, rel=1e-12)
+    with pytest.raises(SplitError):
+        ratio_at(taps, string[:31], 16)
+    with pytest.raises(SplitError):
+        ratio_at(taps, string[:31] + [-1.0], 16)
+
 
 def test_typical_part_keeps_code_16():
     read = trim_and_read(part(), DESIGN)
@@ -202,5 +214,5 @@ def test_groups_select_their_instances():
         counts[group] = total
     assert counts["q12"] == 144 and counts["q3"] == 16
     assert counts["pmos"] == 4 and counts["nmos"] == 4 and counts["copies"] == 16
-    assert counts["rppd"] == 3 + 1 + 32
+    assert counts["rppd"] == 3 + 32 + 32
     assert counts["all"] > sum(counts[group] for group in counts if group != "all")

@@ -32,8 +32,8 @@ from pantherm.sim import (DISCARD, EXTRACTED, SimulationError, log_figures,     
 from pantherm.split import (ENDS, SOAK_TEMP, SOAK_VDD, SOAK_VDDD, SplitError,  # noqa: E402
                             comparator_devices, device_widths, mean_over,
                             mismatch_header, mismatch_only, ngspice_figures,
-                            read_corners, root_sum_square, sigma, sigma_uncertainty,
-                            trim_and_read)
+                            ratio_at, read_corners, root_sum_square, sigma,
+                            sigma_uncertainty, trim_and_read)
 from pantherm.trim import CENTRE_CODE, CODES, bench_code, reading_c             # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -113,15 +113,16 @@ def op_deck(header, cells, corner):
         lines += [f"alter vdda dc={vdd}", f"option temp={temp}", "op",
                   f"let {point}_vref = v(vref)", f'echo "{point}_vref = $&{point}_vref"']
         for code in range(CODES):
-            lines += [f"let {point}_t{code:02d} = v(xtrim.t{code:02d})",
-                      f'echo "{point}_t{code:02d} = $&{point}_t{code:02d}"']
+            for string in ("t", "r"):
+                name = f"{point}_{string}{code:02d}"
+                lines += [f"let {name} = v(xtrim.{string}{code:02d})", f'echo "{name} = $&{name}"']
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def op_names():
     return [f"{point}_{item}" for point in TEMPS
-            for item in ["vref"] + [f"t{code:02d}" for code in range(CODES)]]
+            for item in ["vref"] + [f"{string}{code:02d}" for string in "tr" for code in range(CODES)]]
 
 
 def run_op(job):
@@ -142,11 +143,12 @@ def solve_op(job):
     log = run_ngspice(op_deck(header, cells, corner), folder, "op")
     cpu = cpu_seconds() - before
     figures = ngspice_figures(log.read_text(errors="replace"), op_names())
-    sample = {point: {"vref": figures[f"{point}_vref"],
+    # the trim code selects a tap of the VREF string as well as of the VPTAT one
+    sample = {point: {"vref": [figures[f"{point}_r{code:02d}"] for code in range(CODES)],
                       "taps": [figures[f"{point}_t{code:02d}"] for code in range(CODES)]}
               for point in TEMPS}
-    if not 0.9 < sample["soak"]["vref"] < 1.2:
-        raise SplitError(f"{folder}: VREF {sample['soak']['vref']:.3f} V, core not running")
+    if not 0.9 < figures["soak_vref"] < 1.2:
+        raise SplitError(f"{folder}: VREF {figures['soak_vref']:.3f} V, core not running")
     return corner_name, group, seed, sample, cpu
 
 
@@ -353,7 +355,8 @@ def op_errors(ops):
 
 def typical_ratios(ops):
     sample = ops["runs"]["typical"]["0"]["sample"]
-    return {point: sample[point]["taps"][CENTRE_CODE] / sample[point]["vref"] for point in TEMPS}
+    return {point: ratio_at(sample[point]["taps"], sample[point]["vref"], CENTRE_CODE)
+            for point in TEMPS}
 
 
 def charge_errors(charge, ratios):
