@@ -38,8 +38,8 @@ def part(scale=1.0, offset=0.0):
 def test_vref_string_taps_follow_the_code():
     taps = [0.7 * 1.002 ** code for code in range(32)]
     string = [1.0 * 1.001 ** code for code in range(32)]
-    assert ratio_at(taps, string, 16) == pytest.approx(0.7 * 1.001 ** 16, rel=1e-12)
-    assert ratio_at(taps, string, 10.5) == pytest.approx(0.7 * 1.001 ** 10.5, rel=1e-12)
+    assert ratio_at(taps, string, 16) == pytest.approx(0.7 * (1.002 / 1.001) ** 16, rel=1e-12)
+    assert ratio_at(taps, string, 10.5) == pytest.approx(0.7 * (1.002 / 1.001) ** 10.5, rel=1e-12)
     assert ratio_at(taps, 1.0, 16) == pytest.approx(0.7 * 1.002 ** 16, rel=1e-12)
     with pytest.raises(SplitError):
         ratio_at(taps, string[:31], 16)
