@@ -23,11 +23,11 @@ BIB    vbpc 0    I = 2.5u*(temper + 273.15)/300.15
 * Charge copies as in each converter, into the switch node
 * ------------------------------------------------------------------------------
 * The steering switch holds its source, the charge node, near 1.6 V.
-XMCP   csp  vbp  vdda vdda sg13_hv_pmos w=4u l=8u
-XMCCP  chp  vbpc csp  vdda sg13_hv_pmos w=4u l=4u
+XMCP   csp  vbp  vdda vdda sg13_hv_pmos w=8.2u l=16u
+XMCCP  chp  vbpc csp  vdda sg13_hv_pmos w=8.2u l=8u
 VCHP   chp  0    1.6
-XMCR   csr  vbp  vdda vdda sg13_hv_pmos w=4u l=8u
-XMCCR  chr  vbpc csr  vdda sg13_hv_pmos w=4u l=4u
+XMCR   csr  vbp  vdda vdda sg13_hv_pmos w=8.2u l=16u
+XMCCR  chr  vbpc csr  vdda sg13_hv_pmos w=8.2u l=8u
 VCHR   chr  0    1.6
 
 .control

@@ -41,11 +41,11 @@ XDBC  vdda  vbpc vdda vdda sg13_hv_pmos w=10u l=10u
 * Charge copies of both converters
 * ------------------------------------------------------------------------------
 * The steering switch holds each drain near 1.6 V while its ramp charges.
-XMCP   csp  vbp  vdda vdda sg13_hv_pmos w=4u l=8u
-XMCCP  chp  vbpc csp  vdda sg13_hv_pmos w=4u l=4u
+XMCP   csp  vbp  vdda vdda sg13_hv_pmos w=8.2u l=16u
+XMCCP  chp  vbpc csp  vdda sg13_hv_pmos w=8.2u l=8u
 VCHP   chp  0    1.6
-XMCR   csr  vbp  vdda vdda sg13_hv_pmos w=4u l=8u
-XMCCR  chr  vbpc csr  vdda sg13_hv_pmos w=4u l=4u
+XMCR   csr  vbp  vdda vdda sg13_hv_pmos w=8.2u l=16u
+XMCCR  chr  vbpc csr  vdda sg13_hv_pmos w=8.2u l=8u
 VCHR   chr  0    1.6
 
 * ------------------------------------------------------------------------------

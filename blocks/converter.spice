@@ -7,8 +7,12 @@
 * ------------------------------------------------------------------------------
 * Charge current, one PTAT copy (2.5 uA)
 * ------------------------------------------------------------------------------
-XMC   CS     VBP    VDDA  VDDA sg13_hv_pmos w=4u l=8u
-XMCC  CHARGE VBPC   CS    VDDA sg13_hv_pmos w=4u l=4u
+* Four times the gate area of a 4u/8u copy with its 4u/4u cascode halves the
+* drift of the two converters' current ratio, which the trim leaves. The
+* cascode is scaled too, because its offset moves the copy's VSD. The 8.2u
+* width makes up what the longer channel loses, to keep 2.5 uA.
+XMC   CS     VBP    VDDA  VDDA sg13_hv_pmos w=8.2u l=16u
+XMCC  CHARGE VBPC   CS    VDDA sg13_hv_pmos w=8.2u l=8u
 
 * ------------------------------------------------------------------------------
 * Current steering

@@ -497,3 +497,13 @@ fix, block by block.
    constants, and the reading is then within -0.39 to +0.53 C at the three corners
    (reading bench, ramp_pair extracted, bandgap and trim schematic). The O2 wiring itself
    is not reduced.
+
+6.7 Unequal ramp wiring after the larger charge copies
+   Charge copies of four times the gate area widened the centre row by 72 um. In the
+   centre P.RAMPA, the lowest track, had a VSS line on one side only, while the other
+   three ramp tracks ran between two, so the VREF converter's ramps gained about 3 fF
+   more than the PTAT converter's. The gain error of the ramp_pair bench fell by 0.18 %
+   at every corner, to -0.10 % at ff_hot against its lower bound of 0 (signoff run of
+   signoff/ramp_pair.toml, extracted). A VSS line now runs below P.RAMPA across the
+   centre, the mean ramp wiring of the two converters differs by 0.6 fF, and the gain
+   error is 1.66 % at tt, 2.60 % at ss_cold and 0.41 % at ff_hot (same run).

@@ -66,8 +66,8 @@ XMPD   ph  0.3  0.45  O2    RUNH  VDDA  1
 """
 
 CONVERTER = """
-XMC    ph  4    8     CS     VBP    VDDA   2
-XMCC   ph  4    4     CHARGE VBPC   CS     2
+XMC    ph  8.2  16    CS     VBP    VDDA   2
+XMCC   ph  8.2  8     CHARGE VBPC   CS     2
 XSA    ph  1    1     RAMPA  STEERA CHARGE 1
 XSB    ph  1    1     RAMPB  STEERB CHARGE 1
 XRA    nh  0.5  0.45  RAMPA  RESETA VSS    1
@@ -612,6 +612,7 @@ def main():
     mim_top = -15.0
     array_y = mim_top - l - row
     order = [[None, "R.RAMPB", "P.RAMPB", None], [None, "P.RAMPA", "R.RAMPA", None]]
+    ends = {}
     for r, nets in enumerate(order):
         for c, net in enumerate(nets):
             tab = w / 2 + (3.0 if r == 1 else -3.0 if net else 0.0)
@@ -619,10 +620,17 @@ def main():
                             dummy=net is None)
             if via:
                 line(top, net, via[0], via[1], CENTRE_TRACKS[net])
+                ends[net] = via[0]
         box(top.cell, "m5", array_x, array_y + r * row + l / 2 - 1,
             array_x + 3 * column + w, array_y + r * row + l / 2 + 1)
     for c in (0, 3):
         box(top.cell, "m5", array_x + c * column, array_y, array_x + c * column + w, mim_top)
+
+    # P.RAMPA, the lowest track, gets a VSS line below it across the centre.
+    # Every ramp track there then runs between two VSS lines, so both
+    # converters carry the same ramp wiring and the period ratio keeps its gain.
+    top.join("VSS", gap_left + 1.5, -1, SHIELDS[0])
+    top.reach("VSS", ends["P.RAMPA"], -1)
 
     # bottom plates to VSS
     vss_x, vss_y = array_x + column + 1.0, mim_top + 0.3
