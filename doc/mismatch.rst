@@ -336,8 +336,11 @@ which dominates the small groups.
 --------------
 
 The table below gives the converters' sigma after trim. The charge copies come from the
-charge_ratio bench (schematic, 24 samples at each corner), the comparators from the
-period runs of section 7.1 (tt, 8 seeds).
+charge_ratio bench (schematic, 24 samples at each corner), run by
+``python3 tools/split_spread.py charge --corner CORNER --seeds 24`` for the present
+8.2u/16u copies with 8.2u/8u cascodes, and taken from the split record for the first 4u/8u
+copies with 4u/4u cascodes. The comparators come from the period runs of section 7.1 (tt,
+8 seeds).
 
 .. list-table::
    :header-rows: 1
@@ -348,17 +351,17 @@ period runs of section 7.1 (tt, 8 seeds).
      - 125 C (C)
      - Run
    * - Charge copies, tt
-     - 0.19
-     - 0.29
-     - charge_ratio, schematic
+     - 0.09
+     - 0.14
+     - charge_ratio, schematic (0.19 and 0.29 with the first copies)
    * - Charge copies, ss_cold
-     - 0.18
-     - 0.29
-     - charge_ratio, schematic
+     - 0.09
+     - 0.14
+     - charge_ratio, schematic (0.18 and 0.29 with the first copies)
    * - Charge copies, ff_hot
-     - 0.19
-     - 0.30
-     - charge_ratio, schematic
+     - 0.09
+     - 0.15
+     - charge_ratio, schematic (0.19 and 0.30 with the first copies)
    * - Comparators with their kick, tt
      - 0.09
      - 0.16
@@ -404,6 +407,8 @@ of its own seeds' codes, so the sum counts a little of the rounding twice. The r
 capacitors and the charge switches were not given a group of their own. Their share is
 left inside the agreement of the sum with the record.
 
+Both the sum and the record were made with the first charge copies (section 7.3).
+
 7.5 What a cure must take
 -------------------------
 
@@ -415,9 +420,9 @@ are:
 
 * Q1 and Q2 (0.40 C): a tap on the VREF string ganged to the VPTAT code (section 6), which
   scales the PTAT share of VREF with VPTAT, or more npn13G2 instances in both arrays.
-* Charge copies (0.29 C): the exchange of the two charge sources between the converters
-  at every conversion half, or degenerated copies (pantherm charge current matching,
-  section 3).
+* Charge copies (0.29 C): built as copies of four times the gate area, which leave
+  0.14 C at 125 C and 0.09 C at -40 C at tt (section 7.3, pantherm charge current
+  matching, section 3).
 * Core mirror and NMOS pair (0.22 and 0.19 C): larger gate area, or chopping of the core.
 * Trim quantisation (0.17 C): a step of half the present size, with one more trim bit.
 * Comparators (0.16 C): a shorter and better matched delay, which also shrinks the kick.

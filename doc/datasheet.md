@@ -367,8 +367,8 @@ trimmed part may read up to about that much off at 27 C itself.
 ## 11 Layout
 
 ramp_pair, the two converters with their matched ramp capacitors and charge mirrors, is
-drawn by script from the PDK's parameterised cells. It measures 622 by 122 um and has no
-DRC error and an LVS match of its 220 devices (CI 56383d4). The four ramp capacitors
+drawn by script from the PDK's parameterised cells. It measures 694 by 122 um and has no
+DRC error and an LVS match of its 220 devices (`signoff run signoff/ramp_pair.toml`). The four ramp capacitors
 form a common-centroid quad with dummies, the charge copies are interdigitated, and the
 two comparators are mirrored copies, each with the small PMOS that holds its O2 node at
 VDDA while the converter is stopped. Only ramp_pair is drawn. Bandgap and trim are
