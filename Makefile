@@ -187,14 +187,16 @@ crossings: rtl layout
 	  $(SIGNOFF) sim -j 6 $(RECORDS) drift startup wake_time pd_current trim_steps osc --corner $(CROSSINGS) --samples 0)
 
 # mismatch samples trimmed at 27 C and read at -40 and 125 C, 16 at tt and 8
-# at each extreme, both reading laws
-SPREAD_TT      := $(SIGNOFF) sim -j 5 $(RECORDS) spread --corner tt --samples 16 --out build/records/spread_tt
-SPREAD_CORNERS := $(SIGNOFF) sim -j 5 $(RECORDS) spread --corner ss_cold,ff_hot --samples 8 --out build/records/spread_corners
+# at each extreme, both reading laws; the two sets run side by side on four
+# ngspice runs each
+SPREAD_TT      := $(SIGNOFF) sim -j 4 $(RECORDS) spread --corner tt --samples 16 --out build/records/spread_tt
+SPREAD_CORNERS := $(SIGNOFF) sim -j 4 $(RECORDS) spread --corner ss_cold,ff_hot --samples 8 --out build/records/spread_corners
 
 spread: rtl layout
 	@mkdir -p doc/records build/records
-	-$(SPREAD_TT) > build/records/spread_tt.log 2>&1; echo $$? > build/records/spread_tt.status
-	-$(SPREAD_CORNERS) > build/records/spread_corners.log 2>&1; echo $$? > build/records/spread_corners.status
+	-$(SPREAD_TT) > build/records/spread_tt.log 2>&1; echo $$? > build/records/spread_tt.status & \
+	 $(SPREAD_CORNERS) > build/records/spread_corners.log 2>&1; echo $$? > build/records/spread_corners.status; \
+	 wait
 	$(PYTHON) tools/spread_record.py \
 	  --run build/records/spread_tt "$(SPREAD_TT)" build/records/spread_tt.status build/records/spread_tt.log \
 	  --run build/records/spread_corners "$(SPREAD_CORNERS)" build/records/spread_corners.status \

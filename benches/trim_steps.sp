@@ -2,6 +2,11 @@ pantherm trim_steps: VPTAT at every trim code
 * ==============================================================================
 * trim_steps.sp    VPTAT tap sweep over the 32 codes
 * ==============================================================================
+* The codes reach the trim block through the macro's own pins, with run low
+* and the converters idle, so a pin crossed between the blocks shows as a step
+* out of order.
+
+.include $ROOT/blocks/pantherm_analog.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and trim pins
@@ -22,19 +27,14 @@ RT2   t2_src t2 1k
 RT1   t1_src t1 1k
 RT0   t0_src t0 1k
 
-* ------------------------------------------------------------------------------
-* Bandgap and trim
-* ------------------------------------------------------------------------------
-XBG   vdda vddd 0 0 vbp vbpc e3 bandgap
-XTRIM vdda vddd 0 vbp vbpc e3 vref vptat t4 t3 t2 t1 t0 trim
+VRUN  run   0 0
 
 * ------------------------------------------------------------------------------
-* Loads as in the converters
+* Macro
 * ------------------------------------------------------------------------------
-XCREF vref  0 cap_cmim w=58u l=58u
-XCPT  vptat 0 cap_cmim w=58u l=58u
-CGREF vref  0 5f
-CGPT  vptat 0 5f
+XANA  vdda vddd 0 run 0 t4 t3 t2 t1 t0 osc_ptat osc_ref pantherm_analog
+CPTAT osc_ptat 0 10f
+CREF  osc_ref  0 10f
 
 .control
 op
@@ -64,8 +64,8 @@ foreach b4 0 1
           alter VT1 dc = $&v1
           alter VT0 dc = $&v0
           op
-          let ptat_at[$&const.code] = v(vptat)
-          let ref_at[$&const.code]  = v(vref)
+          let ptat_at[$&const.code] = v(xana.vptat)
+          let ref_at[$&const.code]  = v(xana.vref)
           let const.code = const.code + 1
         end
       end
@@ -80,6 +80,8 @@ let maxstep = maximum(step)
 let vp0     = ptat_at[0]
 let vp16    = ptat_at[16]
 let vp31    = ptat_at[31]
+let vr0     = ref_at[0]
+let vr31    = ref_at[31]
 let mu16    = ptat_at[16] / ref_at[16]
 echo "codes = $&code"
 echo "min_step_pct = $&minstep"
@@ -87,6 +89,8 @@ echo "max_step_pct = $&maxstep"
 echo "vptat16_v = $&vp16"
 echo "vptat0_v = $&vp0"
 echo "vptat31_v = $&vp31"
+echo "vref0_v = $&vr0"
+echo "vref31_v = $&vr31"
 echo "mu16 = $&mu16"
 .endc
 

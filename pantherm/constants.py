@@ -8,20 +8,20 @@
 from pantherm.trim import Correction, Design
 
 DESIGN = Design(
-    mu_target   = 0.7037663,
-    step        = 0.0016586,
-    delay_share = 0.0328539,
-    slope_c     = 430.3413,
-    offset_c    = -276.2285,
+    mu_target   = 0.7055997,
+    step        = 0.0012841,
+    delay_share = 0.0393086,
+    slope_c     = 428.6943,
+    offset_c    = -275.8559,
 )
 
-# worst error of the reading line over -40 to 125 C: 0.398 C
+# worst error of the reading line over -40 to 125 C: 0.403 C
 
 CORRECTION = Correction(
-    c0 = -288.3167,
-    c1 = 463.9678,
-    c2 = -22.5650,
+    c0 = -288.1500,
+    c1 = 462.7693,
+    c2 = -22.7835,
 )
 
-# worst error of the corrected law over -40 to 125 C: 0.039 C
+# worst error of the corrected law over -40 to 125 C: 0.042 C
 # fitted at -40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115, 125 C
