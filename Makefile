@@ -194,8 +194,8 @@ SPREAD_CORNERS := $(SIGNOFF) sim -j 4 $(RECORDS) spread --corner ss_cold,ff_hot 
 
 spread: rtl layout
 	@mkdir -p doc/records build/records
-	-$(SPREAD_TT) > build/records/spread_tt.log 2>&1; echo $$? > build/records/spread_tt.status & \
-	 $(SPREAD_CORNERS) > build/records/spread_corners.log 2>&1; echo $$? > build/records/spread_corners.status; \
+	-( $(SPREAD_TT) > build/records/spread_tt.log 2>&1; echo $$? > build/records/spread_tt.status ) & \
+	 ( $(SPREAD_CORNERS) > build/records/spread_corners.log 2>&1; echo $$? > build/records/spread_corners.status ); \
 	 wait
 	$(PYTHON) tools/spread_record.py \
 	  --run build/records/spread_tt "$(SPREAD_TT)" build/records/spread_tt.status build/records/spread_tt.log \
