@@ -250,6 +250,7 @@ vref:
 plots:
 	$(PYTHON) tools/plot_vref.py
 	$(PYTHON) tools/plot_transfer.py
+	$(PYTHON) tools/plot_laws.py
 
 clean:
 	rm -rf build

@@ -229,8 +229,8 @@ and the run or test that covers it.
 
 The landing that drew ramp_pair was run on a clean clone and read with the plan for
 power-down, the corrected reading and the drawn core. The table below holds the findings
-that power-down and the CI budget answer. The others (W2, W4 and W7) are entered with the
-parts that answer them.
+that power-down, the CI budget, the corrected reading and the spread after trim answer.
+W2 is entered with the part that answers it.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +290,34 @@ parts that answer them.
        operation is unchanged (110.68 against 110.66 uA with run high at tt).
      - startup and wake_time at every corner and crossing (make crossings), and the
        planted fault startup_disconnected, which now opens both injectors.
+   * - W4
+     - The planned corrected law A·mu + B + C·(mu - mu_c)² spans only 1, mu and mu², so
+       A, B and mu_c can move together without changing any reading and its fit is
+       singular. With A and B kept at the minimax line, a squared term of one sign cannot
+       lower the line's equal-ripple residual of about 0.4 C.
+     - Serious
+     - The corrected law is T = c0 + c1·mu + c2·mu², a minimax fit of its own made by
+       tools/fit_constants.py at 13 temperatures from -40 to 125 C on the typical part
+       (bandgap and trim schematic, ramp_pair extracted). Its worst error there is
+       0.042 C against 0.403 C for the line, whose A and B stay a fit of their own. The
+       host reads it with ``python3 -m pantherm.reading``.
+     - The pytest cases of the quadratic fit and of the reading command (a known
+       quadratic part, garbled and out-of-range results), the constants check in CI,
+       the project row reading_error_corrected at -40, 27 and 125 C at every corner, and
+       the planted fault corrected_square_sign, caught by the law's own pytest case.
+   * - W7
+     - Each input swap kicks VPTAT and VREF by up to about 3 mV on their 5 pF of
+       decoupling, and the kick scales with each comparator's delay, so it spreads with
+       mismatch and corner.
+     - Margin
+     - None on the comparators. Period runs with mismatch on the 62 comparator devices
+       of the extracted ramp_pair alone (8 seeds at tt, each trimmed at 27 C) leave a
+       sigma of 0.09 C at -40 C and 0.16 C at 125 C, which holds their offset, delay and
+       kick together, against 0.50 C from bandgap and trim at 125 C. The mean of VPTAT
+       and VREF over a period run sits 0.06 to 0.16 mV below the operating point, 0.03 C
+       of reading or less, which the constants hold. The cure of the spread took the
+       larger sources (a ganged VREF tap for the Q1 and Q2 arrays, and charge copies of
+       four times the gate area).
+     - The split by source in the bandgap mismatch note, section 7 (``make split``), and
+       the record "Reading spread after one trim" at tt, ss_cold and ff_hot
+       (``make spread``).

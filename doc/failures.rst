@@ -146,6 +146,21 @@ fix, block by block.
    switches of the bandgap alone move it by 1e-6. The constants take the shift up when
    they are refit.
 
+2.7 Corrected law at the slow corner
+   The corrected law reads the nominal part at ss_cold, 125 C 0.73 C low, against the
+   ±0.5 C of the project row reading_error_corrected, while the line reads it 0.39 C low
+   and 0.53 C high at -40 C (signoff sim of the reading bench at ss_cold, schematic with
+   ramp_pair extracted, constants refit on the ganged VREF tap and the larger charge
+   copies). The trim at 27 C removes a gain error only. At ss_cold the period ratio rises
+   more slowly with temperature than on the typical part, which fits a comparator delay
+   share about 0.008 above the typical 0.039 (slower comparators at ss, read at 3.0 V),
+   because mu = (x + d)/(1 + d) compresses the slope of x by 1/(1 + d). The line's own
+   curvature residual of the typical part (+0.40 C at 125 C) happens to offset part of it,
+   and the corrected law takes that residual out, so its error at the slow corner grows.
+   Not yet mended (one attempt, the law as fitted). A cure must shrink the spread of the
+   delay share over the corners, for example a shorter comparator delay or a ramp that
+   ends further above VIN, and not the law, which stays a fit on the typical part.
+
 3 Logic
 =======
 

@@ -30,7 +30,7 @@ module pantherm_model (
     real vptat       = 0.730075;     // V, string tap at centre_code
     real vptat_tc1   = 0.0;
     real vptat_tc2   = 0.0;
-    real trim_step   = 0.0016584;    // VPTAT ratio of adjacent codes, less one
+    real trim_step   = 0.0012841;    // VPTAT/VREF ratio of adjacent codes, less one
 
     real vref        = 1.05193;      // V
     real vref_tc1    = 0.0;
@@ -66,7 +66,9 @@ module pantherm_model (
         at_temp = value * (1.0 + tc1 * offset + tc2 * offset * offset);
     endfunction
 
-    // The taps are spaced geometrically, so every code scales VPTAT by 1 + step.
+    // The taps are spaced geometrically, so every code scales VPTAT/VREF by
+    // 1 + step. The code's share of VREF (its ganged tap) is carried by VPTAT
+    // here, so VREF keeps its code-16 value.
     function automatic real vptat_law(input int code);
         vptat_law = at_temp(vptat, vptat_tc1, vptat_tc2) * (1.0 + trim_step) ** (code - centre_code);
     endfunction

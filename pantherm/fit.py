@@ -92,7 +92,7 @@ def delay_share(mu, ratio):
 
 
 def trim_step(mu_low, mu_high, codes, share):
-    """VPTAT ratio of adjacent codes, less one, from two period ratios codes apart.
+    """VPTAT/VREF ratio of adjacent codes, less one, from two period ratios codes apart.
 
     The delay share is taken out of each period ratio first, and the string's
     taps are geometric, so the step is the codes-th root of the ratio.

@@ -24,7 +24,7 @@ class TrimRangeError(TrimError):
 class Design:
     """Constants fitted on the typical part (see pantherm.constants)."""
     mu_target:   float   # Tp/Tr of the typical part at 27 C, code 16
-    step:        float   # VPTAT ratio of adjacent trim codes, less one
+    step:        float   # VPTAT/VREF ratio of adjacent trim codes, less one
     delay_share: float   # S*td/VREF, the comparator delay as a share of VREF
     slope_c:     float   # A of T = A*mu + B
     offset_c:    float   # B of T = A*mu + B
@@ -101,7 +101,7 @@ def exact_code(mu_read, code_read, design):
     if ratio_read <= 0:
         raise TrimRangeError(f"reading mu = {mu_read} is below the comparator delay share")
 
-    # The taps are spaced geometrically, so VPTAT at code k is (1 + step)^(k - 16)
+    # The taps are spaced geometrically, so VPTAT/VREF at code k is (1 + step)^(k - 16)
     # times its centre value. A linear law would ask for 0.2 code too many at the ends.
     return code_read + math.log(ratio_target / ratio_read) / math.log1p(design.step)
 
