@@ -2,18 +2,18 @@
 # test_noise.py    noise integration and jitter arithmetic
 # ==============================================================================
 
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
+
+from scripts import load
 
 from pantherm.noise import (NoiseError, charge_edge, comparator_edge, conversion_counts,
                             gain_at, integrate, larger, quadrature, read_raw, rppd_noise,
                             window_average)
 
 CASES = Path(__file__).parent / "cases"
-ROOT  = Path(__file__).parent.parent
 
 WIDE = [1.0, 1e3, 1e6, 1e9, 1e11]
 
@@ -165,10 +165,7 @@ def test_no_rppd_fails():
 # ------------------------------------------------------------------------------
 
 def record_noise():
-    spec = importlib.util.spec_from_file_location("record_noise", ROOT / "tools" / "record_noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("tools", "record_noise")
 
 
 def test_period_record_is_read():

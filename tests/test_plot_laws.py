@@ -2,20 +2,17 @@
 # test_plot_laws.py    points of the reading-law plot
 # ==============================================================================
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT  = Path(__file__).resolve().parent.parent
+from scripts import load
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def load_tool():
-    spec = importlib.util.spec_from_file_location("plot_laws", ROOT / "tools" / "plot_laws.py")
-    tool = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tool)
-    return tool
+    return load("tools", "plot_laws")
 
 
 def test_points_sorted_by_temperature():

@@ -2,25 +2,22 @@
 # test_records.py    datasheet records and plots
 # ==============================================================================
 
-import importlib.util
 import shutil
 from pathlib import Path
 
 import pytest
 
+from scripts import load
+
 from pantherm.records import (RecordError, band, read_spread_runs, read_transfer, read_vref,
                               write_failure)
 
 CASES = Path(__file__).parent / "cases"
-ROOT  = Path(__file__).parent.parent
 PNG   = b"\x89PNG\r\n\x1a\n"
 
 
 def tool(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "tools" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("tools", name)
 
 
 # ------------------------------------------------------------------------------
@@ -175,22 +172,24 @@ def test_missing_spread_run_fails(tmp_path):
         read_spread_runs(tmp_path / "none")
 
 
-def test_spread_record_bands(tmp_path):
+def spread_record(tmp_path, status_text, log_text):
+    """Exit status and text of the spread record from the cases' runs."""
     status, log, output = tmp_path / "status", tmp_path / "run.log", tmp_path / "spread.md"
-    status.write_text("0\n")
-    log.write_text("printed figures\n")
+    status.write_text(status_text)
+    log.write_text(log_text)
     run = ["--run", str(CASES / "spread"), "sim spread", str(status), str(log)]
-    assert tool("spread_record").main(run + ["--output", str(output)]) == 0
-    text = output.read_text()
+    return tool("spread_record").main(run + ["--output", str(output)]), output.read_text()
+
+
+def test_spread_record_bands(tmp_path):
+    status, text = spread_record(tmp_path, "0\n", "printed figures\n")
+    assert status == 0
     assert "| tt | line | 125 | 3 | +0.200 | 0.458 | -1.175 | +1.575 | -0.300 | +0.600 | missed |" in text
     assert "| tt | line | -40 | 3 | +0.300 | 0.200 | -0.300 | +0.900 | +0.100 | +0.500 | met |" in text
     assert text.index("| tt | line | -40") < text.index("| ff_hot | line | -40")
 
 
 def test_spread_record_fails_on_a_failed_run(tmp_path):
-    status, log, output = tmp_path / "status", tmp_path / "run.log", tmp_path / "spread.md"
-    status.write_text("1\n")
-    log.write_text("")
-    run = ["--run", str(CASES / "spread"), "sim spread", str(status), str(log)]
-    assert tool("spread_record").main(run + ["--output", str(output)]) == 1
-    assert "## Failures" in output.read_text()
+    status, text = spread_record(tmp_path, "1\n", "")
+    assert status == 1
+    assert "## Failures" in text

@@ -2,11 +2,12 @@
 # test_split.py    post-trim split by source
 # ==============================================================================
 
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
+
+from scripts import load
 
 from pantherm.split import (SplitError, comparator_devices, device_widths, mean_over,
                             mismatch_header, mismatch_only, ngspice_figures, read_corners,
@@ -196,10 +197,7 @@ def test_header_loads_mismatch_sections():
 
 
 def load_tool():
-    spec = importlib.util.spec_from_file_location("split_spread", ROOT / "tools" / "split_spread.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("tools", "split_spread")
 
 
 def test_groups_select_their_instances():

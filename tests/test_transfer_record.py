@@ -3,20 +3,17 @@
 # ==============================================================================
 
 import csv
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT  = Path(__file__).parent.parent
+from scripts import load
+
 RUNS  = Path(__file__).parent / "cases" / "transfer_runs"
 
 
 def load_tool():
-    spec = importlib.util.spec_from_file_location("transfer_record", ROOT / "tools" / "transfer_record.py")
-    tool = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tool)
-    return tool
+    return load("tools", "transfer_record")
 
 
 def test_collect_reads_good_and_lists_misses():
@@ -52,9 +49,7 @@ def test_wrong_corner_in_file(tmp_path):
 
 
 def test_transfer_fits_every_figure():
-    spec = importlib.util.spec_from_file_location("transfer_bench", ROOT / "benches" / "transfer.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+    bench = load("benches", "transfer", "transfer_bench")
     laws = {"vptat": (0.73, 3.3e-3, 1e-6), "vref": (1.05, -2e-5, -1e-7),
             "a_ptat": (6.3e-7, -3e-3, 8e-6), "b_ptat": (2.6e-8, 1e-3, 0.0),
             "a_ref": (6.2e-7, -3e-3, 9e-6), "b_ref": (2.5e-8, 2e-3, 0.0)}

@@ -2,22 +2,19 @@
 # test_trim_benches.py    trim and reading benches on known period ratios
 # ==============================================================================
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+import scripts
+
 from pantherm.constants import DESIGN
 from pantherm.trim import CENTRE_CODE, Correction, exact_code
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def load(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches", name, f"{name}_bench")
 
 
 def bench_environment(monkeypatch, tmp_path, temp, vdd, vddd):
