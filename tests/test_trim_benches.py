@@ -2,7 +2,6 @@
 # test_trim_benches.py    trim and reading benches on known period ratios
 # ==============================================================================
 
-from pathlib import Path
 
 import pytest
 
