@@ -96,8 +96,12 @@ flow:
 
 layout: build/gds/ramp_pair.gds
 
+# The kit's cell library writes its preprocessed cell code under a fixed name in
+# the temporary directory, so each layout run gets a directory of its own to
+# keep runs side by side (the fault builds) from deleting each other's file.
 build/gds/ramp_pair.gds: layout/ramp_pair.py
-	$(KLAYOUT) -zz -r layout/ramp_pair.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/ramp_pair.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # flat netlist of the drawn ramp_pair, as signoff simulates it
 extract: build/extracted/ramp_pair.spice
@@ -108,7 +112,8 @@ build/extracted/ramp_pair.spice: build/gds/ramp_pair.gds blocks/ramp_pair.spice 
 
 # committed picture for the datasheet, remade by hand after a layout change
 layout-png: build/gds/ramp_pair.gds
-	$(KLAYOUT) -zz -r layout/ramp_pair_png.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/ramp_pair_png.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

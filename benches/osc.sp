@@ -6,8 +6,9 @@ pantherm osc: oscillator periods at trim codes 0 and 31
 * every ramp sits at ground. Run then rises once and the first 2 us are dropped
 * (five time constants of the VIN decoupling). The code-0 run times two full
 * periods of each oscillator, which give the fastest clock and the reference
-* period of the largest mu to better than 2e-4 of four. The code-31 run times
-* four PTAT periods, the window over which the VPTAT shift is averaged.
+* period of mu at code 0 to better than 2e-4 of four. The code-31 run times
+* four PTAT periods, the window over which the VPTAT shift is averaged, and two
+* VREF periods for the largest mu.
 
 .include $ROOT/blocks/pantherm_analog.spice
 
@@ -55,8 +56,9 @@ CREF   osc_ref  0 10f
 * End of each run
 * ------------------------------------------------------------------------------
 * Rising edges after 2 us are counted, to three on both clocks for the five
-* crossings of the code-0 run and to five on the PTAT clock for the nine of the
-* code-31 run. Each run stops once the clocks that it times are counted.
+* crossings of the code-0 run, and for the code-31 run to five on the PTAT clock
+* (nine crossings) and three on the VREF clock. Each run stops once the clocks
+* that it times are counted.
 VWIN   window   0 PWL(0 0 2u 0 2.001u {vddd})
 .model edge_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
 .model stop_bridge dac_bridge out_low=0 out_high=1 out_undef=0
@@ -80,19 +82,21 @@ AREF3  [d_ref_b0 d_ref_b1] d_ref_three count_and
 AREFK  d_window d_ref_three null d_hold d_ref_third d_ref_short count_flop
 
 ABOTH  [d_ptat_third d_ref_third] d_both_third count_and
-ADONE  [d_ptat_full d_both_third] [ptat_counted both_counted] stop_bridge
+AALL   [d_ptat_full d_ref_third] d_all_counted count_and
+ADONE  [d_all_counted d_both_third] [all_counted both_counted] stop_bridge
 
 .control
-save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src) both_counted ptat_counted
+save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src) both_counted all_counted
 
 * ------------------------------------------------------------------------------
 * Periods after the first 2 us, two at code 0, then four at code 31
 * ------------------------------------------------------------------------------
 * One code a run keeps the matrix to one macro. The code-0 run stops once both
 * clocks are counted, at the latest at 10 us, which the slowest VREF clock (2.1 us
-* a period at ss and -40 C) needs. VREF does not depend on the code, so the
-* code-31 run times only the PTAT clock. A failed measure leaves its vector
-* undefined, so the figures below cannot be formed and the run is void.
+* a period at ss and -40 C) needs. The VREF tap is ganged with the VPTAT tap,
+* so the code-31 run times the VREF clock again for the largest mu. A failed
+* measure leaves its vector undefined, so the figures below cannot be formed and
+* the run is void.
 stop when v(both_counted) > 0.5
 tran 10n 10u
 meas tran p0_start when v(osc_ptat)=v(half) cross=1 td=2u
@@ -111,12 +115,16 @@ alter VT2 dc = $&vhigh
 alter VT1 dc = $&vhigh
 alter VT0 dc = $&vhigh
 delete all
-save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src) both_counted ptat_counted
-stop when v(ptat_counted) > 0.5
-tran 10n 8u
+save v(half) v(osc_ptat) v(osc_ref) v(xana.vptat) v(xana.vref) v(vddd_src) both_counted all_counted
+stop when v(all_counted) > 0.5
+tran 10n 10u
 meas tran p31_start when v(osc_ptat)=v(half) cross=1 td=2u
 meas tran p31_end   when v(osc_ptat)=v(half) cross=9 td=2u
+meas tran r31_start when v(osc_ref)=v(half)  cross=1 td=2u
+meas tran r31_end   when v(osc_ref)=v(half)  cross=5 td=2u
 let tp31 = (p31_end - p31_start) / 4
+let tr31 = (r31_end - r31_start) / 2
+meas tran vref31 avg v(xana.vref) from=r31_start to=r31_end
 
 * ------------------------------------------------------------------------------
 * VPTAT shift from switching, code 31
@@ -144,14 +152,19 @@ end
 if 1e-6 / tp31 > fmax
   let fmax = 1e-6 / tp31
 end
+if 1e-6 / tr31 > fmax
+  let fmax = 1e-6 / tr31
+end
 let mu0    = tran1.tp0 / tran1.tr0
-let mu31   = tp31 / tran1.tr0
+let mu31   = tp31 / tr31
 let tp0_ns  = tran1.tp0 * 1e9
 let tr0_ns  = tran1.tr0 * 1e9
 let tp31_ns = tp31 * 1e9
+let tr31_ns = tr31 * 1e9
 let vptat0_v  = tran1.vptat0
 let vptat31_v = vptat_run
 let vref_v    = tran1.vref0
+let vref31_v  = vref31
 echo "fmax_mhz = $&fmax"
 echo "mu_max = $&mu31"
 echo "mu_min = $&mu0"
@@ -159,9 +172,11 @@ echo "vptat_kick_pct = $&kick"
 echo "tp0_ns = $&tp0_ns"
 echo "tr0_ns = $&tr0_ns"
 echo "tp31_ns = $&tp31_ns"
+echo "tr31_ns = $&tr31_ns"
 echo "vptat0_v = $&vptat0_v"
 echo "vptat31_v = $&vptat31_v"
 echo "vref_v = $&vref_v"
+echo "vref31_v = $&vref31_v"
 echo "slope_ns_v = $&slope_ns_v"
 echo "delay_ns = $&delay_ns"
 .endc

@@ -321,6 +321,16 @@ fix, block by block.
    v(xana.xramp.xconvp.xcmp.o2). It names the flat net (xana.xramp.xconvp_xcmp_o2), which
    exists only in the extraction, so that bench cannot run with --schematic.
 
+4.20 Largest mu read against the code-0 VREF period
+   The osc bench divided the PTAT period at code 31 by the VREF period at code 0, which
+   held while VREF did not depend on the code. With the ganged VREF tap VREF rises by
+   1.6 % from code 0 to code 31, and mu_max read 0.9704 at ff_hot and 125 C against the
+   row's 0.97 (clean-clone CI after the ganged tap). The code-31 run now times two VREF
+   periods as well, and the bench gives 0.9560 there, with VREF at 1.0386 V at code 0
+   and 1.0551 V at code 31 (`signoff sim` of the osc bench at ff_hot, schematic with
+   ramp_pair extracted). The bench's test now gives its known VREF clock a different
+   period at each code.
+
 5 Open failures
 ===============
 
@@ -533,3 +543,10 @@ fix, block by block.
    signoff/ramp_pair.toml, extracted). A VSS line now runs below P.RAMPA across the
    centre, the mean ramp wiring of the two converters differs by 0.6 fF, and the gain
    error is 1.66 % at tt, 2.60 % at ss_cold and 0.41 % at ff_hot (same run).
+
+6.8 Layout runs side by side deleted each other's cell code
+   The kit's cell library preprocesses the code of some cells into a file of a fixed name
+   in the temporary directory and deletes it after loading. The two layout faults of
+   ramp_pair build side by side, and in one CI run one build found the file gone
+   (FileNotFoundError on rfpmosHV_code_pre.py), so the fault ramp_cap_via was not judged.
+   The Makefile now gives every layout run a temporary directory of its own.

@@ -13,7 +13,7 @@ ROOT  = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "osc.sp"
 CASE  = ROOT / "tests" / "cases" / "osc_known.sp"
 
-TP0, TP31, TR0 = 0.9e-6, 0.95e-6, 1.7e-6
+TP0, TP31, TR0, TR31 = 0.9e-6, 0.95e-6, 1.7e-6, 1.75e-6
 VPTAT0, VPTAT31 = 0.55 * 0.9995, 0.58 * 0.9995
 
 
@@ -35,8 +35,11 @@ def test_known_oscillators(tmp_path):
     assert found["tp0_ns"] == pytest.approx(TP0 * 1e9, abs=0.05)
     assert found["tr0_ns"] == pytest.approx(TR0 * 1e9, abs=0.05)
     assert found["tp31_ns"] == pytest.approx(TP31 * 1e9, abs=0.05)
+    assert found["tr31_ns"] == pytest.approx(TR31 * 1e9, abs=0.05)
+    assert found["vref_v"] == pytest.approx(1.05, abs=1e-4)
+    assert found["vref31_v"] == pytest.approx(1.06, abs=1e-4)
     assert found["fmax_mhz"] == pytest.approx(1e-6 / TP0, rel=1e-4)
-    assert found["mu_max"] == pytest.approx(TP31 / TR0, rel=1e-4)
+    assert found["mu_max"] == pytest.approx(TP31 / TR31, rel=1e-4)
     assert found["mu_min"] == pytest.approx(TP0 / TR0, rel=1e-4)
     assert found["vptat_kick_pct"] == pytest.approx(-0.05, abs=1e-4)
     slope = (TP31 - TP0) / 2 / (VPTAT31 - VPTAT0)
@@ -48,15 +51,31 @@ def test_fastest_clock_is_the_reference_when_it_leads(tmp_path):
     text, found = run(tmp_path, [("PULSE(0 {vddd} 150n 1n 1n 849n 1.7u)",
                                   "PULSE(0 {vddd} 150n 1n 1n 399n 0.8u)")])
     assert found["fmax_mhz"] == pytest.approx(1e-6 / 0.8e-6, rel=1e-4)
-    assert found["mu_max"] == pytest.approx(TP31 / 0.8e-6, rel=1e-4)
+    assert found["mu_min"] == pytest.approx(TP0 / 0.8e-6, rel=1e-4)
+    assert found["mu_max"] == pytest.approx(TP31 / TR31, rel=1e-4)
+
+
+def test_fastest_clock_is_the_code_31_reference_when_it_leads(tmp_path):
+    text, found = run(tmp_path, [("PULSE(0 {vddd} 150n 1n 1n 874n 1.75u)",
+                                  "PULSE(0 {vddd} 150n 1n 1n 374n 0.75u)")])
+    assert found["fmax_mhz"] == pytest.approx(1e-6 / 0.75e-6, rel=1e-4)
+    assert found["mu_max"] == pytest.approx(TP31 / 0.75e-6, rel=1e-4)
+    assert found["mu_min"] == pytest.approx(TP0 / TR0, rel=1e-4)
 
 
 # An error line voids the run in the sign-off, whatever else is printed.
 def test_stopped_clock_voids_the_run(tmp_path):
-    text, found = run(tmp_path, [("VCLKR  OSC_REF VSS PULSE(0 {vddd} 150n 1n 1n 849n 1.7u)",
-                                  "VCLKR  OSC_REF VSS 0")])
+    text, found = run(tmp_path, [("VCLKR  refa    VSS PULSE(0 {vddd} 150n 1n 1n 849n 1.7u)",
+                                  "VCLKR  refa    VSS 0")])
     assert re.search(r"^\s*error", text, re.I | re.M)
-    assert "mu_max" not in found and "mu_min" not in found
+    assert "mu_min" not in found and "tr0_ns" not in found
+
+
+def test_stopped_code_31_reference_voids_the_run(tmp_path):
+    text, found = run(tmp_path, [("VCLKRS refb    VSS PULSE(0 {vddd} 150n 1n 1n 874n 1.75u)",
+                                  "VCLKRS refb    VSS 0")])
+    assert re.search(r"^\s*error", text, re.I | re.M)
+    assert "mu_max" not in found
 
 
 def test_short_code_31_run_voids_the_run(tmp_path):
