@@ -85,7 +85,14 @@ XBPD   pd  pd_logic  vddd 0 sg13g2_buf_1
 * solve, and at ff and 125 C that solve diverged.
 .model from_logic dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n
 .model code_bit   dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=0.2n t_fall=0.2n
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pantherm_ctrl_cosim.vvp"]
+* d_cosim runs the logic only up to accepted time points, so an output lies in
+* the past when it appears. One that lies further back than the model's delay
+* makes ngspice redo the step, and a redo that fails leaves the logic ahead of
+* the analog (time reversal in the Icarus shim). A delay above the 10 ns largest
+* step sends every output forward, and the logic's 12 ns matter to no figure
+* below, since run, pd and the gate move by the same time at both edges.
+.model ctrl d_cosim simulation="ivlng" delay=12n
++      sim_args=["$ROOT/build/rtl/pantherm_ctrl_cosim.vvp"]
 
 AIN    [clk rst_n start test_mode osc_ptat osc_ref]
 +      [d_clk d_rst_n d_start d_test_mode d_osc_ptat d_osc_ref] to_logic

@@ -331,6 +331,18 @@ fix, block by block.
    ramp_pair extracted). The bench's test now gives its known VREF clock a different
    period at each code.
 
+4.21 Time reversal between the logic and the analog
+   The whole-circuit run at ss_cold printed 'Error: time reversal (0.000115115024 ->
+   0.0001151146218) in Icarus Shim VPI', so its rows had no figure, although the
+   conversion itself was sound (code 35, code error -0.067 count, supply 75.9 uA, whole
+   bench at ss_cold, schematic with ramp_pair extracted). d_cosim runs the logic only up
+   to a time point that ngspice has accepted, so every output of the logic appears in the
+   past. With the model's default delay of 1 ns, an output further back than that made
+   ngspice redo the analog step to just past the output. Run fell at 115.115 us, the
+   redone step was cut again, and the logic was then 0.4 ns ahead of the analog. The
+   d_cosim delay is now 12 ns, above the largest time step of 10 ns, so every output is
+   sent forward and no step is redone for it.
+
 5 Open failures
 ===============
 

@@ -127,26 +127,48 @@ still low.
 The design resolution is A/8192 = 0.0525 C a count, from the constants of section 10. The
 resolution row measures 0.0513 C a count on the model between 124 and 126 C.
 
-Mismatch left after the trim is not judged by a row. In the record "Reading spread after
-one trim" (`make spread`, tt, 16 fixed-seed samples, schematic with ramp_pair extracted)
-the 3 sigma band of the reading error after one trim at 27 C is -0.70 to +1.58 C at -40 C
-and -1.25 to +1.99 C at 125 C. That record was made before power-down was added, on
-the constants of that time, which differ from the present ones by 2e-4 in mu.
+### 4.1 Accuracy of trimmed parts
+
+The rows above judge the nominal part at each corner. A real part adds its mismatch, and
+the accuracy of a trimmed population is given by the record "Reading spread after one
+trim" (`make spread`, commit 2fda033, schematic with ramp_pair extracted, fixed seeds 1 to
+16 at tt and 1 to 8 at ss_cold and ff_hot). Each sample is trimmed once at 27 C, 3.3 V and
+1.2 V by the trim procedure and read at -40 and 125 C at the corner's supplies. The next
+table gives the mean and sigma of the reading error with the band of mean plus and minus
+3 sigma, for the line and for the corrected law of section 5.1. No row judges it. The
+plan's goal is a band within ±1.5 C.
+
+| Corner | Samples | Law | At -40 C, mean ± sigma (C) | Band (C) | At 125 C, mean ± sigma (C) | Band (C) |
+|---|---|---|---|---|---|---|
+| tt | 16 | line | +0.53 ± 0.24 | -0.18 to +1.24 | +0.24 ± 0.43 | -1.05 to +1.52 |
+| tt | 16 | corrected | +0.10 ± 0.24 | -0.63 to +0.82 | -0.12 ± 0.42 | -1.38 to +1.14 |
+| ss_cold | 8 | line | +0.63 ± 0.21 | -0.01 to +1.27 | -0.32 ± 0.39 | -1.49 to +0.85 |
+| ss_cold | 8 | corrected | +0.20 ± 0.22 | -0.46 to +0.86 | -0.67 ± 0.38 | -1.82 to +0.48 |
+| ff_hot | 8 | line | +0.47 ± 0.22 | -0.19 to +1.13 | +0.67 ± 0.35 | -0.39 to +1.74 |
+| ff_hot | 8 | corrected | +0.04 ± 0.23 | -0.64 to +0.71 | +0.31 ± 0.35 | -0.74 to +1.35 |
+
+Every band lies well inside the ±3.0 C of the specification. Nine of the twelve meet the
+±1.5 C goal. The three misses are at 125 C and are set by the corner's mean, not by
+mismatch. At ss_cold the comparator delay share is about 0.008 above the typical part's,
+which lowers the slope of mu, and at ff_hot it is lower. The trim at 27 C removes a gain
+error only, so the corner's slope error stays in the reading at 125 C. The split of the
+sigma by source is in the bandgap mismatch note, section 7. Its largest shares at 125 C
+are the area error of Q1 and Q2, the core mirror and the NMOS pair.
 
 ## 5 Transfer function
 
 The typical part at trim code 16 gives the periods, codes and readings of the next
 table. They come from one period run at each temperature (typical corner, schematic,
-ramp_pair extracted, record "Oscillator periods and conversion time", `make periods`).
-The code is 8192·mu before rounding. The reading follows the minimax line, so the
-typical part itself reads a few tenths of a degree off. The corrected reading follows the
-law of section 5.1, and both readings use the constants of commit e07c50b.
+ramp_pair extracted, record "Oscillator periods and conversion time", `make periods`,
+commit c860312). The code is 8192·mu before rounding. The reading follows the minimax
+line, so the typical part itself reads a few tenths of a degree off. The corrected reading
+follows the law of section 5.1, and both readings use the constants of commit a088659.
 
 | Temperature (C) | Tp (ns) | Tr (ns) | mu       | Code   | Reading (C) | Corrected (C) |
 |-----------------|---------|---------|----------|--------|-------------|---------------|
-| -40             | 956.56  | 1739.66 | 0.549858 | 4504.4 | -39.60      | -40.02        |
-| 27              | 968.66  | 1376.40 | 0.703766 | 5765.3 | 26.63       | 27.03         |
-| 125             | 991.92  | 1062.84 | 0.933275 | 7645.4 | 125.40      | 125.04        |
+| -40             | 986.04  | 1789.18 | 0.551112 | 4514.7 | -39.60      | -40.03        |
+| 27              | 989.91  | 1402.93 | 0.705600 | 5780.3 | 26.63       | 27.04         |
+| 125             | 1005.45 | 1074.19 | 0.936001 | 7667.7 | 125.40      | 125.04        |
 
 The transfer curve (code and reading against temperature) and the error after trim
 against temperature are shown below, with one curve at each corner. They come from the
@@ -173,14 +195,16 @@ about ±0.40 C on the typical part. A host that can afford a multiply reads inst
 
 whose constants are a minimax fit of their own, so they are not the line's A and B with a
 squared term added. Both laws were fitted by `make constants` (tools/fit_constants.py,
-commit e07c50b) on the typical part, bandgap and trim schematic, ramp_pair extracted, at
+commit a088659) on the typical part, bandgap and trim schematic, ramp_pair extracted, at
 -40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115 and 125 C, with the constants and worst
-errors of the next table.
+errors of the next table. The points of both fits are in doc/records/reading_laws.csv.
 
 | Law       | Constants                                        | Worst error, -40 to 125 C |
 |-----------|--------------------------------------------------|---------------------------|
-| Line      | A = 430.3413, B = -276.2285                      | 0.398 C                   |
-| Corrected | c0 = -288.3167, c1 = 463.9678, c2 = -22.5650     | 0.039 C                   |
+| Line      | A = 428.6943, B = -275.8559                      | 0.403 C                   |
+| Corrected | c0 = -288.1500, c1 = 462.7693, c2 = -22.7835     | 0.042 C                   |
+
+![Error of both laws on the typical part against temperature, schematic with ramp_pair extracted](plots/reading_laws.png)
 
 The residual is that of the typical part at its own points. A trimmed part at another
 corner keeps the error of its own curvature and supply, which the reading bench gives for
@@ -281,13 +305,13 @@ time is
 
 which is 70·Tp + 4·Tr + 521 clk periods in test mode. With a 20 MHz clk and the typical
 periods of section 5 (record "Oscillator periods and conversion time", `make periods`,
-commit 56383d4) the times are as follows.
+commit c860312) the times are as follows.
 
 | Temperature (C) | Tp (ns) | Tr (ns) | Conversion (ms) | Test mode (us) |
 |-----------------|---------|---------|-----------------|----------------|
-| -40             | 956.56  | 1739.66 | 7.875           | 100.0          |
-| 27              | 968.66  | 1376.40 | 7.973           | 99.4           |
-| 125             | 991.92  | 1062.84 | 8.162           | 99.7           |
+| -40             | 986.04  | 1789.18 | 8.117           | 102.2          |
+| 27              | 989.91  | 1402.93 | 8.147           | 101.0          |
+| 125             | 1005.45 | 1074.19 | 8.273           | 100.7          |
 
 Tp changes little with temperature because VPTAT and the charge current are both PTAT.
 The bandgap is awake within 11.7 us at every corner and crossing (wake_time row and the
@@ -339,8 +363,11 @@ trim procedure turns that code into the trim code to program:
     python3 -m pantherm.trim 5762
 
 The procedure recovers VPTAT/VREF from mu by removing the comparator delay share d,
-x = mu·(1 + d) - d, and does the same for the typical part's mu at 27 C. The VPTAT taps
-are spaced geometrically, each code scaling VPTAT by 1 + s, so the code is
+x = mu·(1 + d) - d, and does the same for the typical part's mu at 27 C. Each code selects
+a VPTAT tap and a ganged VREF tap. The VPTAT taps are spaced geometrically at 0.167 %, and
+the VREF tap scales the PTAT share of VREF by 0.6 of that step, so that the trim corrects
+the PTAT current as well as VPTAT. Each code then scales VPTAT/VREF by 1 + s, and the
+code is
 
     k = k0 + ln(x_target/x_read)/ln(1 + s)
 
@@ -354,15 +381,17 @@ bandgap and trim as schematics and ramp_pair extracted.
 
 | Constant       | Value     | Meaning                                   |
 |----------------|-----------|-------------------------------------------|
-| mu_target      | 0.7037663 | mu of the typical part at 27 C, code 16   |
-| step s         | 0.0016586 | VPTAT ratio of adjacent codes, less one   |
-| delay_share d  | 0.0328539 | comparator delay as a share of VREF       |
-| A              | 430.3413  | slope of the reading law, C               |
-| B              | -276.2285 | offset of the reading law, C              |
+| mu_target      | 0.7055997 | mu of the typical part at 27 C, code 16   |
+| step s         | 0.0012841 | VPTAT/VREF ratio of adjacent codes, less one |
+| delay_share d  | 0.0393086 | comparator delay as a share of VREF       |
+| A              | 428.6943  | slope of the reading law, C               |
+| B              | -275.8559 | offset of the reading law, C              |
 
-By design, codes 0 to 31 move the reading by about -8.0 to +7.5 C from code 16. The reading line is
-a minimax line over -40 to 125 C on the typical part, whose worst error is 0.40 C, so a
-trimmed part may read up to about that much off at 27 C itself.
+These are the constants of commit a088659 (`make constants`, 15 period runs), which CI
+checks against a new fit. By design, codes 0 to 31 move the reading by about -5.8 to
++5.6 C from code 16. The reading line is a minimax line over -40 to 125 C on the typical
+part, whose worst error is 0.40 C, so a trimmed part may read up to about that much off at
+27 C itself.
 
 ## 11 Layout
 

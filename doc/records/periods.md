@@ -7,13 +7,13 @@ One period run of pantherm_analog at each temperature, typical corner (3.3 V and
 extracted (capacitance only). Four periods of each clock are measured after 2 us.
 The half-period law t = a·V + b is solved from both converters at each
 temperature. The code is 8192·mu before rounding, and the reading is
-T = 430.3413·mu -276.2185 C. The conversion time is the
+T = 428.6943·mu -275.8559 C. The conversion time is the
 longest from the start sample to done, with a 20 MHz clk.
 
 | Temperature (C) | Tp (ns) | Tr (ns) | mu | Code | Reading (C) | VPTAT (V) | VREF (V) | a (ns/V) | b (ns) | Conversion (ms) | Test mode (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 | 956.56 | 1739.66 | 0.549858 | 4504.4 | -39.59 | 0.56395 | 1.05042 | 804.87 | 24.38 | 7.875 | 100.0 | 181 |
-| 27 | 968.66 | 1376.40 | 0.703766 | 5765.3 | 26.64 | 0.73008 | 1.05193 | 633.42 | 21.89 | 7.973 | 99.4 | 147 |
-| 125 | 991.92 | 1062.84 | 0.933275 | 7645.4 | 125.41 | 0.97992 | 1.05094 | 499.31 | 6.67 | 8.162 | 99.7 | 139 |
+| -40 | 986.04 | 1789.18 | 0.551112 | 4514.7 | -39.60 | 0.56395 | 1.05051 | 825.32 | 27.58 | 8.117 | 102.2 | 197 |
+| 27 | 989.91 | 1402.93 | 0.705600 | 5780.3 | 26.63 | 0.73008 | 1.05194 | 641.61 | 26.53 | 8.147 | 101.0 | 171 |
+| 125 | 1005.45 | 1074.19 | 0.936001 | 7667.7 | 125.40 | 0.97992 | 1.05075 | 485.32 | 27.14 | 8.273 | 100.7 | 153 |
 
-Wall time 287 s with 2 ngspice runs at a time, one thread each.
+Wall time 325 s with 2 ngspice runs at a time, one thread each.
