@@ -6,7 +6,9 @@ import csv
 import math
 from pathlib import Path
 
-TRANSFER_COLUMNS = ("corner", "temp_c", "code", "reading_c", "error_c")
+TRANSFER_COLUMNS = ("corner", "temp_c", "code", "reading_c", "error_c", "corrected_c",
+                    "error_corrected_c")
+TRANSFER_LAWS    = (("reading_c", "error_c"), ("corrected_c", "error_corrected_c"))
 VREF_COLUMNS     = ("corner", "temp_c", "vref_v", "vptat_v", "idda_ua")
 
 
@@ -60,9 +62,16 @@ def read_transfer(path):
     curves = read_curves(path, TRANSFER_COLUMNS, "transfer")
     for corner, rows in curves.items():
         for row in rows:
+            place = f"{path}: {corner} at {row['temp_c']} C"
             if not 0 <= row["code"] <= 8191 or row["code"] != int(row["code"]):
-                raise RecordError(f"{path}: {corner} at {row['temp_c']} C: code {row['code']} "
-                                  "is not a 13-bit result")
+                raise RecordError(f"{place}: code {row['code']} is not a 13-bit result")
+
+            # The record rounds to 4 decimals, so a reading and its error can disagree
+            # by 1e-4 C. Anything more is a column taken for another.
+            for reading, error in TRANSFER_LAWS:
+                if abs(row[reading] - row["temp_c"] - row[error]) > 2e-3:
+                    raise RecordError(f"{place}: {error} {row[error]} is not {reading} "
+                                      f"{row[reading]} less the temperature")
     return curves
 
 

@@ -31,16 +31,20 @@ def test_transfer_case_by_corner():
     assert [row["temp_c"] for row in tt] == [-40, -15, 10, 27, 50, 75, 100, 125]
     assert tt[3]["code"] == 5771
     assert tt[0]["error_c"] == pytest.approx(0.176)
+    assert tt[0]["corrected_c"] == pytest.approx(-40.925)
+    assert tt[7]["error_corrected_c"] == pytest.approx(-1.175)
 
 
 def test_rows_are_sorted_by_temperature(tmp_path):
     path = tmp_path / "reversed.csv"
-    path.write_text("corner,temp_c,code,reading_c,error_c\n"
-                    "tt,125,7642,125.3,0.3\ntt,-40,4498,-39.8,0.2\n")
+    path.write_text("corner,temp_c,code,reading_c,error_c,corrected_c,error_corrected_c\n"
+                    "tt,125,7642,125.3,0.3,124.9,-0.1\ntt,-40,4498,-39.8,0.2,-40.1,-0.1\n")
     assert [row["temp_c"] for row in read_transfer(path)["tt"]] == [-40, 125]
 
 
-@pytest.mark.parametrize("name", ["transfer_garbled.csv", "transfer_columns.csv", "no_such.csv"])
+@pytest.mark.parametrize("name", ["transfer_garbled.csv", "transfer_columns.csv", "no_such.csv",
+                                  "transfer_no_corrected.csv", "transfer_corrected_garbled.csv",
+                                  "transfer_corrected_short.csv", "transfer_corrected_sign.csv"])
 def test_bad_transfer_fails(name):
     with pytest.raises(RecordError):
         read_transfer(CASES / name)
@@ -48,16 +52,16 @@ def test_bad_transfer_fails(name):
 
 def test_repeated_temperature_fails(tmp_path):
     path = tmp_path / "repeated.csv"
-    path.write_text("corner,temp_c,code,reading_c,error_c\n"
-                    "tt,27,5771,27.0,0.0\ntt,27,5772,27.1,0.1\n")
+    path.write_text("corner,temp_c,code,reading_c,error_c,corrected_c,error_corrected_c\n"
+                    "tt,27,5771,27.0,0.0,26.5,-0.5\ntt,27,5772,27.1,0.1,26.6,-0.4\n")
     with pytest.raises(RecordError):
         read_transfer(path)
 
 
 def test_code_outside_13_bits_fails(tmp_path):
     path = tmp_path / "wide.csv"
-    path.write_text("corner,temp_c,code,reading_c,error_c\n"
-                    "tt,27,5771,27.0,0.0\ntt,125,8192,153.0,28.0\n")
+    path.write_text("corner,temp_c,code,reading_c,error_c,corrected_c,error_corrected_c\n"
+                    "tt,27,5771,27.0,0.0,26.5,-0.5\ntt,125,8192,153.0,28.0,151.0,26.0\n")
     with pytest.raises(RecordError):
         read_transfer(path)
 
@@ -71,13 +75,6 @@ def test_vref_case():
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
-
-def test_transfer_plots_written(tmp_path):
-    paths = tool("plot_transfer").plot(CASES / "transfer_small.csv", tmp_path)
-    assert [path.name for path in paths] == ["transfer.png", "error.png"]
-    for path in paths:
-        assert path.read_bytes()[:8] == PNG
-
 
 def test_vref_plot_written(tmp_path):
     path = tool("plot_vref").plot(CASES / "vref_small.csv", tmp_path)

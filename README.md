@@ -132,10 +132,12 @@ The CI time is over its 30-minute aim, and the analysis stands in `signoff/pendi
 
 The records made outside CI are in doc/records (section 2). The crossings record was
 made on the power-down design (commit 69aa6eb) and the period record on commit 56383d4.
-The transfer, noise, VREF, spread and lock records were made before power-down was added
-(on and before commit 3a0f739), whose constants differ from the present ones by 2e-4 in
-mu, about 0.1 C. On the model the worst error after one trim at 27 C from -40 to 125 C
-was +0.54 C at tt, +0.65 C at ss_cold and +0.60 C at ff_hot (`make transfer`). The
+The noise, VREF, spread and lock records were made before power-down was added (on and
+before commit 3a0f739), whose constants differ from the present ones by 2e-4 in mu, about
+0.1 C. The transfer record was made on the design of commit c860312 with the present
+constants. On the model the worst error after one trim at 27 C from -40 to 125 C is
++0.58 C at tt and ss_cold and +0.68 C at ff_hot by the line, and +0.21 C at tt,
+-0.30 C at ss_cold and +0.31 C at ff_hot by the corrected law (`make transfer`). The
 reading noise is estimated from .noise at 0.014 to 0.023 C rms a conversion at tt
 (`make noise`, schematic). After one trim at 27 C, 16 mismatch samples at tt read -0.70
 to +1.58 C (3 sigma band) at -40 C and -1.25 to +1.99 C at 125 C. The lock record found no

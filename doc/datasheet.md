@@ -148,21 +148,29 @@ law of section 5.1, and both readings use the constants of commit e07c50b.
 | 27              | 968.66  | 1376.40 | 0.703766 | 5765.3 | 26.63       | 27.03         |
 | 125             | 991.92  | 1062.84 | 0.933275 | 7645.4 | 125.40      | 125.04        |
 
-The transfer curve (code and reading against temperature) and the error after trim
-against temperature are shown below, with one curve at each corner. They come from the
-real-number model running full 13-bit conversions in 5 C steps (record "Model transfer
-curve", `make transfer`, plotted by `make plots`). At each corner the model's VPTAT, VREF
-and converter laws come from block runs at -40, 27 and 125 C (bandgap and trim
-schematic, ramp_pair extracted), fitted to second-order temperature laws, and the part is
-trimmed once on the model at 27 C. The worst error after trim is +0.54 C at tt, +0.65 C
-at ss_cold and +0.60 C at ff_hot, each at -40 C. That record was made before power-down
-was added (commit 3a0f739). The O2 hold of the comparators has since moved mu by 2e-4 at
-tt, and the constants were refit for it. On the transistors, the reading_error
-row (section 4) gives -0.38 to +0.53 C at -40, 27 and 125 C at the three corners.
+The transfer curve (code and reading by the line against temperature) and the error
+after trim against temperature are shown below. The error plot has one curve for each
+reading law at each corner. They come from the real-number model running full 13-bit
+conversions in 5 C steps (record "Model transfer curve", `make transfer`, plotted by
+`make plots`). At each corner the model's VPTAT, VREF and converter laws come from block
+runs at -40, 27 and 125 C (bandgap and trim schematic, ramp_pair extracted), fitted to
+second-order temperature laws, and the part is trimmed once on the model at 27 C. Each
+code is read by the line and by the corrected law of section 5.1. The record was made on
+the design of commit c860312 and lists the constants that it read with, which are newer
+than those of section 5.1. On the transistors, the reading_error row (section 4) gives
+-0.38 to +0.53 C at -40, 27 and 125 C at the three corners.
+
+The worst error after trim on the model is given in the next table.
+
+| Corner  | Trim code | Line (C) | At (C) | Corrected law (C) | At (C) |
+|---------|-----------|----------|--------|-------------------|--------|
+| tt      | 16        | +0.575   | -40    | +0.214            | 65     |
+| ss_cold | 21        | +0.575   | -40    | -0.303            | 125    |
+| ff_hot  | 12        | +0.679   | -40    | +0.308            | -5     |
 
 ![Code and reading against temperature, model](plots/transfer.png)
 
-![Error after one trim at 27 C against temperature, model](plots/error.png)
+![Error after one trim at 27 C against temperature by both reading laws, model](plots/error.png)
 
 ### 5.1 Corrected reading law
 
