@@ -341,7 +341,9 @@ fix, block by block.
    ngspice redo the analog step to just past the output. Run fell at 115.115 us, the
    redone step was cut again, and the logic was then 0.4 ns ahead of the analog. The
    d_cosim delay is now 12 ns, above the largest time step of 10 ns, so every output is
-   sent forward and no step is redone for it.
+   sent forward and no step is redone for it. The same run then ends without the error,
+   with code error -0.067 count, supply 75.9 uA and 59,856 time points against 59,841
+   (`signoff sim` of the whole bench at ss_cold, schematic with ramp_pair extracted).
 
 5 Open failures
 ===============

@@ -178,9 +178,9 @@ conversions in 5 C steps (record "Model transfer curve", `make transfer`, plotte
 runs at -40, 27 and 125 C (bandgap and trim schematic, ramp_pair extracted), fitted to
 second-order temperature laws, and the part is trimmed once on the model at 27 C. Each
 code is read by the line and by the corrected law of section 5.1. The record was made on
-the design of commit c860312 and lists the constants that it read with, which are newer
-than those of section 5.1. On the transistors, the reading_error row (section 4) gives
--0.38 to +0.53 C at -40, 27 and 125 C at the three corners.
+the design of commit c860312 with the constants of section 5.1. The rows reading_error
+and reading_error_corrected of section 4 give the same laws on the transistors at -40, 27
+and 125 C.
 
 The worst error after trim on the model is given in the next table.
 
