@@ -157,9 +157,22 @@ fix, block by block.
    because mu = (x + d)/(1 + d) compresses the slope of x by 1/(1 + d). The line's own
    curvature residual of the typical part (+0.40 C at 125 C) happens to offset part of it,
    and the corrected law takes that residual out, so its error at the slow corner grows.
-   Not yet mended (one attempt, the law as fitted). A cure must shrink the spread of the
-   delay share over the corners, for example a shorter comparator delay or a ramp that
-   ends further above VIN, and not the law, which stays a fit on the typical part.
+   Not yet mended (one attempt, the law as fitted).
+
+   The osc bench of the clean-clone CI of fad61fd does not bear out the delay share as the
+   cause. Its half-period law gives a delay of 36.1 and 31.5 ns at ss_cold (-40 and 125 C), 29.5 and
+   27.0 ns at tt and 22.7 and 23.9 ns at ff_hot, but as a share of the VREF half-period
+   that is 0.0345 and 0.0508 at ss_cold against 0.034 and 0.0525 at tt, which moves the
+   reading at 125 C by under 0.1 C. The tilt of VREF does fit. In the VREF sweep at code 16
+   (record "VREF against temperature", made before the ganged tap) VREF rises by 0.77 mV
+   from 27 to 125 C at ss_cold and falls by 0.98 mV at tt, a difference of 0.17 % that
+   lowers mu at 125 C by about 0.0016, or 0.67 C. The hbt corner shifts VBE, and with it
+   the PTAT share at which VREF is flat, and a gain trim at 27 C cannot see that. The
+   ganged VREF tap adds to it at ss_cold, whose nominal part trims to code 21, where the
+   PTAT share of VREF is 0.5 % above code 16's. This split is an estimate from those two
+   records, not a run of its own. A cure must flatten VREF at the slow corner or move the
+   VREF tap against the VBE shift, and it must keep the gain the ganged tap gives against
+   the area error of Q1 and Q2 (failure 1.11). The law stays a fit on the typical part.
 
 3 Logic
 =======

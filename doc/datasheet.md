@@ -7,16 +7,16 @@ placed beside the pixel array to feed dark-current and black-level correction. I
 from a 3.0 to 3.6 V analog supply on sg13_hv devices and a 1.08 to 1.32 V logic supply,
 and reads -40 to 125 C within ±3.0 C after one trim at 27 C.
 
-A self-biased npn13G2 bandgap core makes a PTAT current. Copies of it feed the VREF
-string, which sits on a diode, and the 32-tap VPTAT string, whose tap is chosen by the
-five static pins trim[4:0]. Two ping-pong ramp converters on cap_cmim turn VPTAT and VREF
+A self-biased npn13G2 bandgap core makes a PTAT current. Copies of it feed the 32-tap VREF
+string, which sits on a diode, and the 32-tap VPTAT string. The five static pins trim[4:0]
+choose a tap of each, so that a code scales VPTAT and the PTAT share of VREF together. Two ping-pong ramp converters on cap_cmim turn VPTAT and VREF
 into periods Tp and Tr. In each converter the comparator output is the phase itself, so
 the comparator inputs are swapped at every crossing and the comparator offset cancels
 over each period. Both converters share the charge current and the capacitor size, so
 the period ratio is mu = Tp/Tr, close to VPTAT/VREF. The conversion logic counts VREF
 periods while 8192 PTAT periods pass, so the code is 8192·mu, and the reading is
 
-    T = 430.34·code/8192 - 276.23 C
+    T = 428.69·code/8192 - 275.86 C
 
 with both constants fixed at design for every part. The comparator delay does not cancel
 in mu. It is part of the constants, which were fitted on the typical part with the
@@ -77,41 +77,45 @@ trim[4:0] and test_mode must be held still during a conversion.
 
 Every row of the locked specification and every row of the project's own is listed in
 the next table with its worst figure over the corners. The run is the clean-clone CI run
-of commit 56383d4 (written CI 56383d4), which ran the sign-off of the macro and of the
+of commit fad61fd (written CI fad61fd), which ran the sign-off of the macro and of the
 drawn ramp_pair. "Schematic, ramp_pair extracted" means that bandgap and trim are
 simulated as schematic transistor netlists and ramp_pair as its extracted layout
 (capacitance only). The model rows compare the real-number model, whose figures come from
 block runs at the same corner and temperature, with one period run of the transistors.
+That run ended SIGNOFF FAIL for the macro only because the pending list named
+reading_error_corrected under a key that signoff does not read as a row, and the key was
+then corrected. ramp_pair ended SIGNOFF PASS.
 
 | Row | Limit | Figure, worst | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| whole_typical | ±1 count | -0.049 count | tt | schematic, ramp_pair extracted | CI 56383d4 | met |
-| whole | ±1 count | -0.049 count (+0.007 at ss_cold, -0.027 at ff_hot) | tt | schematic, ramp_pair extracted | CI 56383d4 | met |
-| supply_current | ≤ 160 uA | 110.8 uA | tt, 27 C | schematic, ramp_pair extracted | CI 56383d4 | met |
-| osc_frequency | ≤ 10 MHz | 1.309 MHz | ff_hot, -40 C | schematic, ramp_pair extracted | CI 56383d4 | met |
-| reading_error | ±3.0 C | +0.53 C (nine points from -0.38 to +0.53 C) | ss_cold, -40 C | schematic, ramp_pair extracted | CI 56383d4 | met |
-| trim_coverage | ±0.3 C | -0.24 C (24 samples from -0.24 to +0.23 C) | ff_hot, sample 5 | schematic, ramp_pair extracted | CI 56383d4 | met |
-| vref_drift | ≤ 60 ppm/C | 19.9 ppm/C (9.0 at tt, 11.7 at ff_hot) | ss_cold | schematic | CI 56383d4 | met |
-| startup | ≤ 20 us | 10.9 us (9.4 at ss_cold, 7.8 at ff_hot) | tt | schematic, ramp_pair extracted | CI 56383d4 | met |
-| model_agreement | ±0.3 C | +0.135 C (nine points from +0.041 to +0.135 C) | tt, -40 C | model against transistors, ramp_pair extracted | CI 56383d4 | met |
-| logic_bench | 0 failures | 0 | | model and RTL in Icarus | CI 56383d4 | met |
-| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | CI 56383d4 | met |
-| flow_clock | ≤ 50 ns | 50 ns | | OpenROAD flow | CI 56383d4 | met |
-| flow_setup | ≥ 0 ns | +14.243 ns, 5% derate | slow | OpenROAD flow | CI 56383d4 | met |
-| flow_hold | ≥ 0 ns | +0.066 ns, 5% derate | fast | OpenROAD flow | CI 56383d4 | met |
-| flow_route | 0 violations | 0 | | OpenROAD flow | CI 56383d4 | met |
-| resolution (stretch) | ≤ 0.1 C a count | 0.0513 C a count | tt and ss_cold, 125 C | model | CI 56383d4 | met |
-| untrimmed_spread (stretch) | ±5 C at 3 sigma | -5.90 to +3.44 C | tt | schematic, ramp_pair extracted | CI 56383d4 | unmet |
-| trim_step_min (project) | ≥ 0.15 % | 0.1664 % | ss_cold | schematic | CI 56383d4 | met |
-| trim_step_max (project) | ≤ 0.185 % | 0.1670 % | tt | schematic | CI 56383d4 | met |
-| mu_max (project) | ≤ 0.97 | 0.9600 | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI 56383d4 | met |
-| core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) | | schematic | CI 56383d4 | met |
-| core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI 56383d4 | met |
-| comparator_hysteresis (project) | ≤ 1 mV | 0.133 mV, worst of 50 mismatch samples | tt | schematic | CI 56383d4 | met |
-| pd_current (project) | ≤ 1 uA | 0.068 uA (0.0054 at tt, 0.0045 at ss_cold) | ff_hot | schematic, ramp_pair extracted | CI 56383d4 | met |
-| wake_time (project) | ≤ 20 us | 10.7 us (8.2 at ss_cold, 10.0 at ff_hot) | tt | schematic, ramp_pair extracted | CI 56383d4 | met |
-| gain_error (ramp_pair) | 0 to 3.5 % | 2.36 % (1.37 % at tt, 0.08 % at ff_hot) | ss_cold | extracted layout | CI 56383d4 | met |
-| pd_current (ramp_pair) | ≤ 1 uA | 0.061 uA (0.0023 at tt, 0.0019 at ss_cold) | ff_hot | extracted layout | CI 56383d4 | met |
+| whole_typical | ±1 count | -0.166 count | tt | schematic, ramp_pair extracted | CI fad61fd | met |
+| whole | ±1 count | -0.211 count (-0.166 at tt, -0.067 at ss_cold) | ff_hot | schematic, ramp_pair extracted | CI fad61fd | met |
+| supply_current | ≤ 160 uA | 110.6 uA | tt, 27 C | schematic, ramp_pair extracted | CI fad61fd | met |
+| osc_frequency | ≤ 10 MHz | 1.268 MHz | ff_hot, -40 C | schematic, ramp_pair extracted | CI fad61fd | met |
+| reading_error | ±3.0 C | +0.62 C (nine points from -0.50 to +0.62 C) | ff_hot, 125 C | schematic, ramp_pair extracted | CI fad61fd | met |
+| trim_coverage | ±0.3 C | +0.23 C (24 samples from -0.19 to +0.23 C) | ff_hot, sample 1 | schematic, ramp_pair extracted | CI fad61fd | met |
+| vref_drift | ≤ 60 ppm/C | 18.2 ppm/C (8.4 at tt, 12.8 at ff_hot) | ss_cold | schematic | CI fad61fd | met |
+| startup | ≤ 20 us | 11.7 us (10.1 at ss_cold, 8.6 at ff_hot) | tt | schematic, ramp_pair extracted | CI fad61fd | met |
+| model_agreement | ±0.3 C | +0.188 C (nine points from +0.111 to +0.188 C) | ff_hot, -40 C | model against transistors, ramp_pair extracted | CI fad61fd | met |
+| logic_bench | 0 failures | 0 |  | model and RTL in Icarus | CI fad61fd | met |
+| logic_reset | 0 unknown outputs | 0 |  | RTL in Icarus | CI fad61fd | met |
+| flow_clock | ≤ 50 ns | 50 ns |  | OpenROAD flow | CI fad61fd | met |
+| flow_setup | ≥ 0 ns | +14.243 ns, 5% derate | slow | OpenROAD flow | CI fad61fd | met |
+| flow_hold | ≥ 0 ns | +0.066 ns, 5% derate | fast | OpenROAD flow | CI fad61fd | met |
+| flow_route | 0 violations | 0 |  | OpenROAD flow | CI fad61fd | met |
+| resolution (stretch) | ≤ 0.1 C a count | 0.0513 C a count | 125 C | model | CI fad61fd | met |
+| untrimmed_spread (stretch) | ±5 C at 3 sigma | -5.16 to +3.15 C | tt | schematic, ramp_pair extracted | CI fad61fd | unmet |
+| trim_step_min (project) | ≥ 0.15 % | 0.1664 % | ss_cold | schematic, ramp_pair extracted | CI fad61fd | met |
+| trim_step_max (project) | ≤ 0.185 % | 0.1670 % | tt | schematic, ramp_pair extracted | CI fad61fd | met |
+| mu_max (project) | ≤ 0.97 | 0.9560 (0.9512 at tt, 0.9442 at ss_cold) | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI fad61fd | met |
+| reading_error_corrected (project) | ±0.5 C | -0.73 C (the other eight points from -0.10 to +0.25 C) | ss_cold, 125 C | schematic, ramp_pair extracted | CI fad61fd | unmet |
+| core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) |  | schematic | CI fad61fd | met |
+| core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI fad61fd | met |
+| comparator_hysteresis (project) | ≤ 1 mV | 0.133 mV, worst of 50 mismatch samples | tt | schematic | CI fad61fd | met |
+| pd_current (project) | ≤ 1 uA | 0.068 uA (0.0056 at tt, 0.0046 at ss_cold) | ff_hot | schematic, ramp_pair extracted | CI fad61fd | met |
+| wake_time (project) | ≤ 20 us | 11.7 us (9.0 at ss_cold, 10.8 at ff_hot) | tt | schematic, ramp_pair extracted | CI fad61fd | met |
+| gain_error (ramp_pair) | 0 to 3.5 % | 2.60 % (1.66 % at tt, 0.41 % at ff_hot) | ss_cold | extracted layout | CI fad61fd | met |
+| pd_current (ramp_pair) | ≤ 1 uA | 0.061 uA (0.0023 at tt, 0.0019 at ss_cold) | ff_hot | extracted layout | CI fad61fd | met |
 
 pd_current is read from a transient of the whole macro with pd high, in which the nodes
 that power-down must hold (O2 of both comparators, the start-up node and the three bias
@@ -149,9 +153,10 @@ plan's goal is a band within ±1.5 C.
 
 Every band lies well inside the ±3.0 C of the specification. Nine of the twelve meet the
 ±1.5 C goal. The three misses are at 125 C and are set by the corner's mean, not by
-mismatch. At ss_cold the comparator delay share is about 0.008 above the typical part's,
-which lowers the slope of mu, and at ff_hot it is lower. The trim at 27 C removes a gain
-error only, so the corner's slope error stays in the reading at 125 C. The split of the
+mismatch. VREF rises from 27 to 125 C at ss_cold and falls further than the typical
+part's at ff_hot (section 6), because the hbt corner shifts VBE and with it the PTAT share
+at which VREF is flat. The trim at 27 C removes a gain error only, so the corner's tilt of
+VREF stays in the reading at 125 C. The split of the
 sigma by source is in the bandgap mismatch note, section 7. Its largest shares at 125 C
 are the area error of Q1 and Q2, the core mirror and the NMOS pair.
 
@@ -257,7 +262,7 @@ outside CI).
 ## 7 Supply current
 
 The supply current of the macro in conversion and in power-down is given in the next
-table. The analog figures are transistor runs of the CI run (CI 56383d4, schematic with
+table. The analog figures are transistor runs of the CI run (CI fad61fd, schematic with
 ramp_pair extracted). The whole bench runs the logic in d_cosim, which draws no current,
 so its supply_current figure holds the analog macro and the buffers of run and pd only.
 The logic figures are estimates from the power report of the OpenROAD flow in the same
@@ -268,26 +273,27 @@ closed, the oscillator domains in reset), at the flow's slow (1.08 V, 125 C) and
 
 | State | Analog macro, transistors | Logic, flow estimate | Sum |
 |---|---|---|---|
-| Conversion, tt, 27 C | 110.8 uA (supply_current row) | 14.10 uW, 13.1 uA (slow); 21.40 uW, 16.2 uA (fast) | 123.9 to 127.0 uA |
-| Power-down, tt, 27 C | 0.0054 uA (pd_current row) | 0.618 uW, 0.57 uA (slow); 0.582 uW, 0.44 uA (fast) | 0.45 to 0.58 uA |
+| Conversion, tt, 27 C | 110.6 uA (supply_current row) | 14.10 uW, 13.1 uA (slow); 21.40 uW, 16.2 uA (fast) | 123.7 to 126.8 uA |
+| Power-down, tt, 27 C | 0.0056 uA (pd_current row) | 0.618 uW, 0.57 uA (slow); 0.582 uW, 0.44 uA (fast) | 0.45 to 0.58 uA |
 | Power-down, worst corner | 0.068 uA at ff_hot (pd_current row) | 0.57 uA (slow) | 0.64 uA |
 
 The whole bench also prints its conversion current at the other corners, which no row
-judges: 76.1 uA at ss_cold and 164.2 uA at ff_hot (CI 56383d4). While the bandgap wakes
+judges: 75.9 uA at ss_cold and 164.0 uA at ff_hot (CI fad61fd). While the bandgap wakes
 up, with run still low, the analog macro draws about 123.0 uA at tt (one transient of the
 macro with run low, schematic with ramp_pair extracted, outside CI).
 
 The mean current over a frame is computed, not simulated, from the figures above. With
-one conversion in a 33 ms frame at tt and 27 C, the conversion lasts 7.973 ms from the
+one conversion in a 33 ms frame at tt and 27 C, the conversion lasts 8.147 ms from the
 start to done (section 8), of which the wake-up wait is 25.6 us. With the fast-corner
-logic estimate the conversion current is 127.0 uA, the wake-up 139.2 uA and the
+logic estimate the conversion current is 126.8 uA, the wake-up 139.2 uA and the
 power-down 0.58 uA, so the mean is
 
-    (127.0·7.947 + 139.2·0.026 + 0.58·25.027) uA·ms / 33 ms = 31.1 uA
+    (126.8·8.121 + 139.2·0.026 + 0.58·24.853) uA·ms / 33 ms = 31.8 uA
 
-and 30.4 uA with the slow-corner estimate. The conversion alone is 30.6 uA of it, so the
-mean is set by the analog macro's conversion current and the conversion time. The plan
-for power-down expected at most 30 uA, which these figures exceed by up to 1.1 uA.
+and 31.0 uA with the slow-corner estimate. The conversion alone is 30.4 to 31.2 uA of it,
+so the mean is set by the analog macro's conversion current and the conversion time,
+which the larger charge copies lengthened by 2 %. The plan for power-down expected at most
+30 uA, which these figures exceed by up to 1.8 uA.
 
 Bandgap and trim alone draw the VDDA currents below, from the VREF sweep of section 6
 (schematic, `make vref`, made before power-down was added). The converters, comparators
@@ -419,7 +425,10 @@ The following rows and items are not met, each with its reason.
 
 | Item | Status | Reason |
 |---|---|---|
-| untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.90 to +3.44 C at tt (CI 56383d4) exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
-| CI time | over the aim | CI took 69.4 minutes (CI 56383d4) against the 30 minute aim. The rows are bound by their total work, most of it period runs of about 2.4 minutes each on the machine of that run, and a comparator flip still takes about 280 time points, because every larger step tried ends in a NaN iterate of the PSP103 models |
-| frame mean current | over the plan | 30.4 to 31.1 uA computed over a 33 ms frame (section 7) against the 30 uA that the plan for power-down set, almost all of it the conversion itself |
+| untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.16 to +3.15 C at tt (CI fad61fd) exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
+| CI time | over the aim | CI took 73.9 minutes (CI fad61fd) against the 30 minute aim. The rows are bound by their total work (about 495 run-minutes, of which the trim bench takes 163, whole 109, model 98 and reading 64), and a comparator flip still takes about 280 time points, because every larger step tried ends in a NaN iterate of the PSP103 models |
+| frame mean current | over the plan | 31.0 to 31.8 uA computed over a 33 ms frame (section 7) against the 30 uA that the plan for power-down set, almost all of it the conversion itself |
+| reading_error_corrected (project) | unmet at one point | the corrected law reads the nominal part at ss_cold and 125 C 0.73 C low against ±0.5 C, while every other point is within the row. The trim at 27 C removes a gain error only, and VREF at ss_cold rises by 0.17 % more than the typical part's from 27 to 125 C, which lowers mu at 125 C |
+| accuracy of trimmed parts (goal of the plan) | unmet at three of twelve bands | section 4.1, where the line reaches +1.52 C at tt and +1.74 C at ff_hot, and the corrected law -1.82 C at ss_cold, all at 125 C and set by the corner's mean |
+| circuit fault that moves a model figure | not judged as written | top_trim_pins_swapped is caught by trim_step_min on the transistors. Aimed at model_agreement, its rerun of the model bench at nine points on the one core that the fault phase gives each of five faults would take about 45 minutes |
 | ramp_pair layout | open | the cross-coupled comparator loads are single devices, not in common centroid, and the lock record found no lock, but its nearest run was 0.08 C from mu = 2/3, so a narrower lock range is not excluded |
