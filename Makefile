@@ -99,9 +99,13 @@ layout: build/gds/ramp_pair.gds
 # The kit's cell library writes its preprocessed cell code under a fixed name in
 # the temporary directory, so each layout run gets a directory of its own to
 # keep runs side by side (the fault builds) from deleting each other's file.
-build/gds/ramp_pair.gds: layout/ramp_pair.py
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/ramp_pair.py; \
+define klayout_run
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r $(1); \
 	status=$$?; rm -rf $$scratch; exit $$status
+endef
+
+build/gds/ramp_pair.gds: layout/ramp_pair.py
+	$(call klayout_run,layout/ramp_pair.py)
 
 # flat netlist of the drawn ramp_pair, as signoff simulates it
 extract: build/extracted/ramp_pair.spice
@@ -112,8 +116,7 @@ build/extracted/ramp_pair.spice: build/gds/ramp_pair.gds blocks/ramp_pair.spice 
 
 # committed picture for the datasheet, remade by hand after a layout change
 layout-png: build/gds/ramp_pair.gds
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/ramp_pair_png.py; \
-	status=$$?; rm -rf $$scratch; exit $$status
+	$(call klayout_run,layout/ramp_pair_png.py)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -64,18 +64,15 @@ def test_fastest_clock_is_the_code_31_reference_when_it_leads(tmp_path):
 
 
 # An error line voids the run in the sign-off, whatever else is printed.
-def test_stopped_clock_voids_the_run(tmp_path):
-    text, found = run(tmp_path, [("VCLKR  refa    VSS PULSE(0 {vddd} 150n 1n 1n 849n 1.7u)",
-                                  "VCLKR  refa    VSS 0")])
+@pytest.mark.parametrize("source, lost", [
+    ("VCLKR  refa    VSS PULSE(0 {vddd} 150n 1n 1n 849n 1.7u)", ("mu_min", "tr0_ns")),
+    ("VCLKRS refb    VSS PULSE(0 {vddd} 150n 1n 1n 874n 1.75u)", ("mu_max", "tr31_ns")),
+], ids=["code_0_reference", "code_31_reference"])
+def test_stopped_clock_voids_the_run(tmp_path, source, lost):
+    stopped = source.split("PULSE")[0] + "0"
+    text, found = run(tmp_path, [(source, stopped)])
     assert re.search(r"^\s*error", text, re.I | re.M)
-    assert "mu_min" not in found and "tr0_ns" not in found
-
-
-def test_stopped_code_31_reference_voids_the_run(tmp_path):
-    text, found = run(tmp_path, [("VCLKRS refb    VSS PULSE(0 {vddd} 150n 1n 1n 874n 1.75u)",
-                                  "VCLKRS refb    VSS 0")])
-    assert re.search(r"^\s*error", text, re.I | re.M)
-    assert "mu_max" not in found
+    assert not set(lost) & set(found)
 
 
 def test_short_code_31_run_voids_the_run(tmp_path):

@@ -17,7 +17,8 @@ from pantherm.records import TRANSFER_COLUMNS                      # noqa: E402
 from pantherm.trim import TrimError, corrected_c, mu_from_reading  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-COLUMNS = ["corner", "temp_c", "code", "reading_c", "error_c"]
+# the bench writes the line's columns, and this record adds the corrected law's
+COLUMNS = list(TRANSFER_COLUMNS[:5])
 
 # error column of each law in a row
 LAWS    = {"line": 4, "corrected": 6}
