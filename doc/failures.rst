@@ -157,7 +157,7 @@ fix, block by block.
    because mu = (x + d)/(1 + d) compresses the slope of x by 1/(1 + d). The line's own
    curvature residual of the typical part (+0.40 C at 125 C) happens to offset part of it,
    and the corrected law takes that residual out, so its error at the slow corner grows.
-   Not yet mended (one attempt, the law as fitted).
+   First attempt, the law as fitted.
 
    The osc bench of the clean-clone CI of fad61fd does not bear out the delay share as the
    cause. Its half-period law gives a delay of 36.1 and 31.5 ns at ss_cold (-40 and 125 C), 29.5 and
@@ -173,6 +173,39 @@ fix, block by block.
    records, not a run of its own. A cure must flatten VREF at the slow corner or move the
    VREF tap against the VBE shift, and it must keep the gain the ganged tap gives against
    the area error of Q1 and Q2 (failure 1.11). The law stays a fit on the typical part.
+
+   Operating points of bandgap and trim with one corner setting at a time (schematic,
+   typical part, tools/split_spread.py ops with --set, read at the exact code through the
+   corrected law, bandgap mismatch note section 7.6) put the cause in the bipolar corner. Against tt at 125 C the hbt wcs models
+   alone read 1.26 C low, the wcs resistors alone 0.44 C high (their lower PTAT current
+   lowers VBE3), and the ss MOS models and VDDA of 3.0 V move the reading by under 0.1 C
+   each. The whole ss_cold setting gives -0.90 C on these operating points, of which the
+   converters take back about 0.3 C in the reading bench. The IS of the hbt wcs models is 0.74
+   of the typical one, which raises VBE3 by 8.7 mV at 27 C in proportion to absolute
+   temperature. A gain trim at 27 C leaves such a shift of VBE as a slope error, and the
+   ganged VREF tap enlarges it by 1/(1 - 0.6 p), about 1.3, where p = 0.38 is the PTAT share
+   of VREF.
+
+   Second and third attempts, a smaller and a negative PTAT share on the VREF tap. The VREF
+   string was regenerated with the share of each code at 0 and at -1 times the VPTAT step (the
+   taps kept at code 16, the string reversed for the negative share), the ratio step of the
+   constants scaled to match, and the reading bench run at ss_cold and 125 C (signoff sim,
+   schematic with ramp_pair extracted, 5.3 minutes of CPU each). With a share of 0 the part
+   trims to code 20 and the corrected law reads it 0.54 C low, still outside the row. With a
+   share of -1 it trims to code 19 and reads 0.12 C low, within the row. The same shares
+   applied to the tap voltages of 16 mismatch samples at each corner (operating points of
+   tools/split_spread.py ops --seeds 16 --groups all, with each VREF tap's offset from code
+   16 scaled by the share over 0.6, which is exact for a linear string) raise the post-trim
+   sigma at 125 C from 0.38 to 0.41 C at a share of 0.6 to 0.54 to 0.64 C at 0, and to 0.72
+   to 0.80 C at -1, because the Q1 and Q2 area error is then no longer taken out of VREF.
+   On the same operating points the 3 sigma band of the slow corner at 125 C reaches -2.9 C
+   with a share of -1 against -2.2 C with 0.6 (the spread record, which holds the converters,
+   gives -1.8 C with 0.6), and the typical corner's sigma doubles. The share
+   stays at 0.6, because it serves every trimmed part, and the row stays unmet at the slow
+   corner with its best figure, -0.73 C. A cure needs a second, independent degree of
+   freedom against the VBE shift of the bipolar corner (a VBE trim beside the gain trim, which
+   a single insertion at one temperature cannot set), or a ΔVBE accurate enough that the tap
+   can follow VBE instead of the area error of Q1 and Q2.
 
 3 Logic
 =======

@@ -439,3 +439,52 @@ The comparators were run at tt alone, and the charge copies at all three corners
 figure reads through the line T = A·mu + B. A corrected quadratic law changes each
 sample's deviation from the typical part by the ratio of its local slope to A, which was
 not evaluated.
+
+7.6 Process corner after trim
+-----------------------------
+
+The nominal part of a corner moves after trim as well, because the corner shifts VBE3 in
+proportion to absolute temperature and a gain trim at 27 C leaves such a shift as a slope
+error. The table below gives the reading at 125 C and -40 C against the typical part, with
+one corner setting at a time. Each figure is an operating point of bandgap and trim
+(schematic, typical part only), trimmed at the exact code and read through the corrected
+law. The runs are made by ``tools/split_spread.py ops --corner tt --seeds 0 --set SETTING``
+(for example ``--set hbt=wcs``), and by ``--corner ss_cold`` and ``--corner ff_hot`` with
+``--seeds 0`` for the last two rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Setting
+     - -40 C (C)
+     - 125 C (C)
+   * - hbt wcs (IS 0.74 of typical)
+     - +0.54
+     - -1.26
+   * - hbt bcs (IS 1.26 of typical)
+     - -0.42
+     - +1.00
+   * - rppd wcs
+     - -0.15
+     - +0.44
+   * - rppd bcs
+     - +0.19
+     - -0.46
+   * - ss or ff MOS models
+     - ±0.04
+     - ±0.04
+   * - VDDA 3.0 or 3.6 V
+     - -0.09 to +0.07
+     - -0.07 to +0.06
+   * - ss_cold, all settings
+     - +0.24
+     - -0.90
+   * - ff_hot, all settings
+     - -0.14
+     - +0.53
+
+The bipolar corner dominates, and the resistor corner offsets part of it, because a higher
+sheet resistance lowers the PTAT current and with it VBE3. In the reading bench the
+converters take back about 0.3 C of the -0.90 C at ss_cold and 125 C. Failure 2.7 gives the
+effect of the VREF tap's share on these figures and on the sigma of section 7.2.

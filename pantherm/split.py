@@ -50,6 +50,30 @@ def read_corners(limits_path):
     return corners
 
 
+CORNER_KEYS = {"process": ("tt", "ss", "ff"), "res": ("typ", "wcs", "bcs"),
+               "cap": ("typ", "wcs", "bcs"), "hbt": ("typ", "wcs", "bcs")}
+
+
+def corner_with(corner, settings):
+    """A corner with some settings changed, from text such as 'hbt=wcs,vdd=3.0'."""
+    changed = dict(corner)
+    for item in filter(None, settings.split(",")):
+        key, _, value = item.partition("=")
+        key, value = key.strip(), value.strip()
+        if key in CORNER_KEYS:
+            if value not in CORNER_KEYS[key]:
+                raise SplitError(f"{key}={value!r}: expected one of {', '.join(CORNER_KEYS[key])}")
+            changed[key] = value
+        elif key in ("vdd", "vddd"):
+            try:
+                changed[key] = float(value)
+            except ValueError:
+                raise SplitError(f"{key}={value!r} is not a number") from None
+        else:
+            raise SplitError(f"setting {item!r} is not one of {', '.join([*CORNER_KEYS, 'vdd', 'vddd'])}")
+    return changed
+
+
 def mismatch_header(corner, name, seed, models):
     """Model lines of one mismatch sample, written as signoff writes its sample headers."""
     return (f"* {name} sample {seed}: {corner['process']}, res {corner['res']}, "

@@ -9,7 +9,7 @@ import pytest
 
 from scripts import load
 
-from pantherm.split import (SplitError, comparator_devices, device_widths, mean_over,
+from pantherm.split import (SplitError, comparator_devices, corner_with, device_widths, mean_over,
                             mismatch_header, mismatch_only, ngspice_figures, read_corners,
                             ratio_at, sigma, sigma_uncertainty, trim_and_read)
 from pantherm.trim import Design
@@ -186,6 +186,18 @@ def test_corners_from_limits():
         read_corners(CASES / "split_corners_garbled.toml")
     with pytest.raises(SplitError):
         read_corners(CASES / "no_such_file.toml")
+
+
+def test_corner_with_one_setting_changed():
+    tt = read_corners(ROOT / "signoff" / "pantherm.limits.toml")["tt"]
+    hbt = corner_with(tt, "hbt=wcs")
+    assert hbt == {**tt, "hbt": "wcs"} and tt["hbt"] == "typ"
+    both = corner_with(tt, "res=bcs, vdd=3.0")
+    assert both["res"] == "bcs" and both["vdd"] == 3.0 and both["hbt"] == "typ"
+    assert corner_with(tt, "") == tt
+    for garbled in ("hbt=slow", "vdd=high", "temp=125", "hbt"):
+        with pytest.raises(SplitError):
+            corner_with(tt, garbled)
 
 
 def test_header_loads_mismatch_sections():

@@ -4,7 +4,7 @@
 # ==============================================================================
 """Runs outside CI. Usage:
 
-  python3 tools/split_spread.py ops --corner tt --seeds 24 [--jobs 2]
+  python3 tools/split_spread.py ops --corner tt --seeds 24 [--jobs 2] [--set hbt=wcs]
   python3 tools/split_spread.py comparators --seeds 8 [--jobs 2]
   python3 tools/split_spread.py charge --corner tt --seeds 24 [--jobs 2]
   python3 tools/split_spread.py report
@@ -30,7 +30,7 @@ from pantherm.periods import WaveformError, period_ratio, read_wrdata          #
 from pantherm.sim import (DISCARD, EXTRACTED, SimulationError, log_figures,     # noqa: E402
                           period_deck, run_ngspice)
 from pantherm.split import (ENDS, SOAK_TEMP, SOAK_VDD, SOAK_VDDD, SplitError,  # noqa: E402
-                            comparator_devices, device_widths, mean_over,
+                            comparator_devices, corner_with, device_widths, mean_over,
                             mismatch_header, mismatch_only, ngspice_figures,
                             ratio_at, read_corners, root_sum_square, sigma,
                             sigma_uncertainty, trim_and_read)
@@ -156,13 +156,14 @@ def command_ops(args):
     corners = read_corners(LIMITS)
     if args.corner not in corners:
         raise SplitError(f"corner {args.corner} is not in {LIMITS.name}")
-    corner = corners[args.corner]
+    corner = corner_with(corners[args.corner], args.set)
+    name = args.corner + "".join(f"_{item.replace('=', '_')}" for item in filter(None, args.set.split(",")))
     groups = args.groups.split(",") if args.groups else list(GROUPS)
-    jobs = [(args.corner, corner, "typical", 0)]
-    jobs += [(args.corner, corner, group, seed) for group in groups
+    jobs = [(name, corner, "typical", 0)]
+    jobs += [(name, corner, group, seed) for group in groups
              for seed in range(1, args.seeds + 1)]
 
-    results = {"corner": args.corner, "definition": corner, "seeds": args.seeds, "runs": {}}
+    results = {"corner": name, "definition": corner, "seeds": args.seeds, "runs": {}}
     started = time.time()
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for corner_name, group, seed, sample, cpu in pool.map(run_op, jobs):
@@ -172,7 +173,7 @@ def command_ops(args):
                 continue
             results["runs"].setdefault(group, {})[str(seed)] = {"sample": sample, "cpu_s": cpu}
     results["wall_s"] = time.time() - started
-    write_json(OUT / f"ops_{args.corner}.json", results)
+    write_json(OUT / f"ops_{name}.json", results)
 
 
 # ------------------------------------------------------------------------------
@@ -293,6 +294,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, default=24)
     parser.add_argument("--groups", default="")
+    parser.add_argument("--set", default="", help="corner settings changed, such as hbt=wcs,vdd=3.0")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     {"ops": command_ops, "comparators": command_comparators, "charge": command_charge,

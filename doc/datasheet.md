@@ -428,7 +428,7 @@ The following rows and items are not met, each with its reason.
 | untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.16 to +3.15 C at tt (CI fad61fd) exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
 | CI time | over the aim | CI took 73.9 minutes (CI fad61fd) against the 30 minute aim. The rows are bound by their total work (about 495 run-minutes, of which the trim bench takes 163, whole 109, model 98 and reading 64), and a comparator flip still takes about 280 time points, because every larger step tried ends in a NaN iterate of the PSP103 models |
 | frame mean current | over the plan | 31.0 to 31.8 uA computed over a 33 ms frame (section 7) against the 30 uA that the plan for power-down set, almost all of it the conversion itself |
-| reading_error_corrected (project) | unmet at one point | the corrected law reads the nominal part at ss_cold and 125 C 0.73 C low against ±0.5 C (CI fad61fd, schematic with ramp_pair extracted), while every other point is within the row. The trim at 27 C removes a gain error only, and VREF at ss_cold rises by 0.17 % more than the typical part's from 27 to 125 C, which lowers mu at 125 C |
+| reading_error_corrected (project) | unmet at one point | the corrected law reads the nominal part at ss_cold and 125 C 0.73 C low against ±0.5 C (CI fad61fd, schematic with ramp_pair extracted), while every other point is within the row. The bipolar corner raises VBE3 by 8.7 mV at 27 C in proportion to absolute temperature, which a gain trim at one temperature leaves as a slope error. A VREF tap share of -1 in place of 0.6 meets the row at that point (-0.12 C, reading bench at ss_cold), but doubles the sigma of trimmed parts at 125 C, so the share stays (three attempts, failure 2.7) |
 | accuracy of trimmed parts (goal of the plan) | unmet at three of twelve bands | section 4.1, where the line reaches +1.52 C at tt and +1.74 C at ff_hot, and the corrected law -1.82 C at ss_cold, all at 125 C and set by the corner's mean |
 | circuit fault that moves a model figure | not judged as written | top_trim_pins_swapped is caught by trim_step_min on the transistors. Aimed at model_agreement, its rerun of the model bench at nine points on the one core that the fault phase gives each of five faults would take about 45 minutes, an estimate from the model bench's point times in CI fad61fd |
 | ramp_pair layout | open | the cross-coupled comparator loads are single devices, not in common centroid, and the lock record found no lock, but its nearest run was 0.08 C from mu = 2/3, so a narrower lock range is not excluded |
