@@ -282,13 +282,4 @@ XQ3_14  E3   E3   VSS VSS npn13G2 Nx=1 selft=0
 XQ3_15  E3   E3   VSS VSS npn13G2 Nx=1 selft=0
 XQ3_16  E3   E3   VSS VSS npn13G2 Nx=1 selft=0
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CW1 VBP  VSS 10f
-CW2 VBPC VSS 10f
-CW3 E3   VSS 5f
-CW4 VBN  VSS 5f
-CW5 VBNC VSS 5f
-
 .ends bandgap
