@@ -94,7 +94,7 @@ flow:
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/gds/ramp_pair.gds
+layout: build/gds/ramp_pair.gds build/gds/bandgap.gds
 
 # The kit's cell library writes its preprocessed cell code under a fixed name in
 # the temporary directory, so each layout run gets a directory of its own to
@@ -107,16 +107,28 @@ endef
 build/gds/ramp_pair.gds: layout/ramp_pair.py
 	$(call klayout_run,layout/ramp_pair.py)
 
-# flat netlist of the drawn ramp_pair, as signoff simulates it
-extract: build/extracted/ramp_pair.spice
+build/gds/bandgap.gds: layout/bandgap.py blocks/bandgap.spice
+	$(call klayout_run,layout/bandgap.py)
+
+# flat netlists of the drawn blocks, as signoff simulates them
+extract: build/extracted/ramp_pair.spice build/extracted/bandgap_selft0.spice
 
 build/extracted/ramp_pair.spice: build/gds/ramp_pair.gds blocks/ramp_pair.spice blocks/converter.spice \
                                  blocks/comparator.spice blocks/phase_driver.spice
 	$(SIGNOFF) extract signoff/ramp_pair.toml ramp_pair
 
-# committed picture for the datasheet, remade by hand after a layout change
-layout-png: build/gds/ramp_pair.gds
+build/extracted/bandgap.spice: build/gds/bandgap.gds blocks/bandgap.spice
+	$(SIGNOFF) extract signoff/bandgap.toml bandgap
+
+# The bandgap is signed off on its extraction with the npn13G2 self-heating off,
+# because the kit defaults to selft=1 and Magic writes none.
+build/extracted/bandgap_selft0.spice: build/extracted/bandgap.spice tools/selft_off.py
+	$(PYTHON) tools/selft_off.py $< $@
+
+# committed pictures for the datasheet, remade by hand after a layout change
+layout-png: build/gds/ramp_pair.gds build/gds/bandgap.gds
 	$(call klayout_run,layout/ramp_pair_png.py)
+	$(call klayout_run,layout/bandgap_png.py)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
