@@ -400,8 +400,8 @@ def npn_array(core, x0, top, grid, nets):
 
 def with_dummy_ring(units, columns):
     grid = [units[k:k + columns] for k in range(0, len(units), columns)]
-    edge = [None] * (columns + 2)
-    return [edge] + [[None] + row + [None] for row in grid] + [edge]
+    return ([[None] * (columns + 2)] + [[None] + row + [None] for row in grid]
+            + [[None] * (columns + 2)])
 
 
 # ------------------------------------------------------------------------------
