@@ -136,30 +136,35 @@ layout-png: build/gds/ramp_pair.gds build/gds/bandgap.gds
 
 # The constants check runs beside the first sign-off at the lowest priority,
 # so it takes only the cores that the sign-off leaves idle and never slows the
-# three whole-circuit runs, which are the longest. The sign-off of the drawn
-# ramp_pair runs beside it at the normal priority, because its DRC, LVS and
-# runs have time-outs that a starved process would miss; it is short, and it
-# no longer waits for the macro's faults. Both results are printed once the
-# macro's sign-off ends.
+# three whole-circuit runs, which are the longest. The sign-offs of the drawn
+# blocks run beside it, one after the other, at the normal priority, because
+# their DRC, LVS and runs have time-outs that a starved process would miss;
+# they are short, and they no longer wait for the macro's faults. All results
+# are printed once the macro's sign-off ends.
 test: rtl layout extract
 	$(PYTHON) -m pytest -q
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@nice -n 19 $(PYTHON) tools/fit_constants.py --check --jobs 3 > build/constants-check.log 2>&1 & check=$$!; \
-	 $(SIGNOFF) run signoff/ramp_pair.toml > build/ramp_pair-signoff.log 2>&1 & drawn=$$!; \
+	 { drawn_status=0; \
+	   $(SIGNOFF) run signoff/ramp_pair.toml > build/ramp_pair-signoff.log 2>&1 || drawn_status=1; \
+	   $(SIGNOFF) run signoff/bandgap.toml > build/bandgap-signoff.log 2>&1 || drawn_status=1; \
+	   exit $$drawn_status; } & drawn=$$!; \
 	 status=0; $(SIGNOFF) run signoff/pantherm.toml || status=$$?; \
 	 echo "---- constants check ----"; \
 	 wait $$check || status=1; cat build/constants-check.log; \
-	 echo "---- signoff/ramp_pair.toml ----"; \
-	 wait $$drawn || status=1; cat build/ramp_pair-signoff.log; \
+	 wait $$drawn || status=1; \
+	 echo "---- signoff/ramp_pair.toml ----"; cat build/ramp_pair-signoff.log; \
+	 echo "---- signoff/bandgap.toml ----"; cat build/bandgap-signoff.log; \
 	 exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl layout
+signoff: rtl layout extract
 	$(SIGNOFF) run signoff/pantherm.toml
 	$(SIGNOFF) run signoff/ramp_pair.toml
+	$(SIGNOFF) run signoff/bandgap.toml
 
 # ------------------------------------------------------------------------------
 # Design runs

@@ -358,6 +358,14 @@ fix, block by block.
    with code error -0.067 count, supply 75.9 uA and 59,856 time points against 59,841
    (`signoff sim` of the whole bench at ss_cold, schematic with ramp_pair extracted).
 
+4.22 dVBE over VT as the bandgap's own row
+   The first row of the drawn bandgap judged dVBE of Q1 and Q2 over VT, which was expected
+   to sit at ln 64 at every corner. It was 4.258 at tt, 4.211 at ss_cold and 4.331 at
+   ff_hot (bandgap bench, schematic), so it missed its upper bound of 4.3 at ff_hot, and
+   its spread of about 3% hides the 1.5% that a lost Q1 unit adds. The row now judges the
+   VREF string top at code 16, which spans 1.0458 to 1.0534 V at the three corners
+   (extracted), while a lost Q1 unit raises it by 5 to 9 mV.
+
 5 Open failures
 ===============
 
@@ -577,3 +585,9 @@ fix, block by block.
    ramp_pair build side by side, and in one CI run one build found the file gone
    (FileNotFoundError on rfpmosHV_code_pre.py), so the fault ramp_cap_via was not judged.
    The Makefile now gives every layout run a temporary directory of its own.
+
+6.9 Collector pads of the npn13G2 units below the Metal2 minimum area
+   Each unit of the bipolar arrays drops its joined collector and base to a Metal3 column
+   line through a Via1 and Via2 stack. Its Metal2 pad of 0.29 by 0.29 um held 0.084 um²
+   against the 0.144 um² of M2.d, which gave 160 errors, one for every unit that is no
+   dummy. The pad is now 0.5 um tall.
