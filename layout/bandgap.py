@@ -323,7 +323,8 @@ class Core:
 # Collector and base are joined on Metal1 beside the emitter and drop to the
 # Metal3 line of their net, one line for each net in every column; a dummy
 # drops to its own emitter strip instead. The column lines end on Metal4 buses
-# above the array, and the first column of each net goes on to the channel.
+# above the array, and the first, middle and last column lines of each net go
+# on to the channel.
 UNIT_X, UNIT_Y = 6.7, 7.11
 UNIT_TOP       = 3.78      # pSD top above the unit origin
 LINE_X         = (1.75, 2.35)
@@ -353,7 +354,6 @@ def npn_array(core, x0, top, grid, nets):
     left, right = x0, x0 + columns * UNIT_X
     bottom = top - rows * UNIT_Y
     bus_y = {net: top + RING_GAP + RING + 0.6 + 0.5 * k for k, net in enumerate(nets)}
-    line_top = max(bus_y.values()) + 0.2
 
     for r, names in enumerate(grid):
         cy = top - UNIT_TOP - r * UNIT_Y
