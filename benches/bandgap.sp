@@ -66,7 +66,7 @@ op
 * ------------------------------------------------------------------------------
 * Copy current, dVBE over VT and the string voltages
 * ------------------------------------------------------------------------------
-* The cores's ratio is 8 in current and 8 in area, so dVBE is VT ln(64) at any
+* The core's ratio is 8 in current and 8 in area, so dVBE is VT ln(64) at any
 * corner. The copy current is referred to 27 C by the absolute temperature.
 let copy_ua  = -i(VPTS) / 4 * 1e6
 let copy27   = copy_ua * 300.15 * 8.617333e-5 / v(vt)
