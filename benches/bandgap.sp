@@ -66,8 +66,9 @@ op
 * ------------------------------------------------------------------------------
 * Copy current, dVBE over VT and the string voltages
 * ------------------------------------------------------------------------------
-* The core's ratio is 8 in current and 8 in area, so dVBE is VT ln(64) at any
-* corner. The copy current is referred to 27 C by the absolute temperature.
+* dVBE over VT is 4.21 to 4.33 at the three corners against ln 64 = 4.16 of
+* the ratios alone, so it is printed and not judged. The copy current is
+* referred to 27 C by the absolute temperature.
 let copy_ua  = -i(VPTS) / 4 * 1e6
 let copy27   = copy_ua * 300.15 * 8.617333e-5 / v(vt)
 let dvbe_vt  = (v(xdut.vbe1) - v(xdut.vbe2)) / v(vt)
