@@ -94,7 +94,7 @@ flow:
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/gds/ramp_pair.gds
+layout: build/gds/ramp_pair.gds build/gds/bandgap.gds
 
 # The kit's cell library writes its preprocessed cell code under a fixed name in
 # the temporary directory, so each layout run gets a directory of its own to
@@ -107,16 +107,28 @@ endef
 build/gds/ramp_pair.gds: layout/ramp_pair.py
 	$(call klayout_run,layout/ramp_pair.py)
 
-# flat netlist of the drawn ramp_pair, as signoff simulates it
-extract: build/extracted/ramp_pair.spice
+build/gds/bandgap.gds: layout/bandgap.py blocks/bandgap.spice
+	$(call klayout_run,layout/bandgap.py)
+
+# flat netlists of the drawn blocks, as signoff simulates them
+extract: build/extracted/ramp_pair.spice build/extracted/bandgap_selft0.spice
 
 build/extracted/ramp_pair.spice: build/gds/ramp_pair.gds blocks/ramp_pair.spice blocks/converter.spice \
                                  blocks/comparator.spice blocks/phase_driver.spice
 	$(SIGNOFF) extract signoff/ramp_pair.toml ramp_pair
 
-# committed picture for the datasheet, remade by hand after a layout change
-layout-png: build/gds/ramp_pair.gds
+build/extracted/bandgap.spice: build/gds/bandgap.gds blocks/bandgap.spice
+	$(SIGNOFF) extract signoff/bandgap.toml bandgap
+
+# The bandgap is signed off on its extraction with the npn13G2 self-heating off,
+# because the kit defaults to selft=1 and Magic writes none.
+build/extracted/bandgap_selft0.spice: build/extracted/bandgap.spice tools/selft_off.py
+	$(PYTHON) tools/selft_off.py $< $@
+
+# committed pictures for the datasheet, remade by hand after a layout change
+layout-png: build/gds/ramp_pair.gds build/gds/bandgap.gds
 	$(call klayout_run,layout/ramp_pair_png.py)
+	$(call klayout_run,layout/bandgap_png.py)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -124,30 +136,35 @@ layout-png: build/gds/ramp_pair.gds
 
 # The constants check runs beside the first sign-off at the lowest priority,
 # so it takes only the cores that the sign-off leaves idle and never slows the
-# three whole-circuit runs, which are the longest. The sign-off of the drawn
-# ramp_pair runs beside it at the normal priority, because its DRC, LVS and
-# runs have time-outs that a starved process would miss; it is short, and it
-# no longer waits for the macro's faults. Both results are printed once the
-# macro's sign-off ends.
+# three whole-circuit runs, which are the longest. The sign-offs of the drawn
+# blocks run beside it, one after the other, at the normal priority, because
+# their DRC, LVS and runs have time-outs that a starved process would miss;
+# they are short, and they no longer wait for the macro's faults. All results
+# are printed once the macro's sign-off ends.
 test: rtl layout extract
 	$(PYTHON) -m pytest -q
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@nice -n 19 $(PYTHON) tools/fit_constants.py --check --jobs 3 > build/constants-check.log 2>&1 & check=$$!; \
-	 $(SIGNOFF) run signoff/ramp_pair.toml > build/ramp_pair-signoff.log 2>&1 & drawn=$$!; \
+	 { drawn_status=0; \
+	   $(SIGNOFF) run signoff/ramp_pair.toml > build/ramp_pair-signoff.log 2>&1 || drawn_status=1; \
+	   $(SIGNOFF) run signoff/bandgap.toml > build/bandgap-signoff.log 2>&1 || drawn_status=1; \
+	   exit $$drawn_status; } & drawn=$$!; \
 	 status=0; $(SIGNOFF) run signoff/pantherm.toml || status=$$?; \
 	 echo "---- constants check ----"; \
 	 wait $$check || status=1; cat build/constants-check.log; \
-	 echo "---- signoff/ramp_pair.toml ----"; \
-	 wait $$drawn || status=1; cat build/ramp_pair-signoff.log; \
+	 wait $$drawn || status=1; \
+	 echo "---- signoff/ramp_pair.toml ----"; cat build/ramp_pair-signoff.log; \
+	 echo "---- signoff/bandgap.toml ----"; cat build/bandgap-signoff.log; \
 	 exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl layout
+signoff: rtl layout extract
 	$(SIGNOFF) run signoff/pantherm.toml
 	$(SIGNOFF) run signoff/ramp_pair.toml
+	$(SIGNOFF) run signoff/bandgap.toml
 
 # ------------------------------------------------------------------------------
 # Design runs
