@@ -118,7 +118,7 @@ build/extracted/ramp_pair.spice: build/gds/ramp_pair.gds blocks/ramp_pair.spice 
 	$(SIGNOFF) extract signoff/ramp_pair.toml ramp_pair
 
 build/extracted/bandgap.spice: build/gds/bandgap.gds blocks/bandgap.spice
-	$(SIGNOFF) extract signoff/bandgap.toml bandgap
+	$(SIGNOFF) extract -D selft_netlist= signoff/bandgap.toml bandgap
 
 # The bandgap is signed off on its extraction with the npn13G2 self-heating off,
 # because the kit defaults to selft=1 and Magic writes none.
