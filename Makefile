@@ -21,7 +21,7 @@ KLAYOUT  ?= klayout
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl rtl-test logic-bench reset-test flow model-convert layout extract layout-png test \
+.PHONY: all rtl rtl-test logic-bench reset-test flow model-convert layout extract layout-png trim-png test \
         constants-check pytest signoff convert constants crossings spread split lock transfer periods \
         noise vref plots clean
 
@@ -94,7 +94,7 @@ flow:
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/gds/ramp_pair.gds
+layout: build/gds/ramp_pair.gds build/gds/trim.gds
 
 # The kit's cell library writes its preprocessed cell code under a fixed name in
 # the temporary directory, so each layout run gets a directory of its own to
@@ -107,16 +107,26 @@ endef
 build/gds/ramp_pair.gds: layout/ramp_pair.py
 	$(call klayout_run,layout/ramp_pair.py)
 
-# flat netlist of the drawn ramp_pair, as signoff simulates it
-extract: build/extracted/ramp_pair.spice
+# trim reads its devices and sizes from its schematic
+build/gds/trim.gds: layout/trim.py blocks/trim.spice
+	$(call klayout_run,layout/trim.py)
+
+# flat netlists of the drawn blocks, as signoff simulates them
+extract: build/extracted/ramp_pair.spice build/extracted/trim.spice
 
 build/extracted/ramp_pair.spice: build/gds/ramp_pair.gds blocks/ramp_pair.spice blocks/converter.spice \
                                  blocks/comparator.spice blocks/phase_driver.spice
 	$(SIGNOFF) extract signoff/ramp_pair.toml ramp_pair
 
-# committed picture for the datasheet, remade by hand after a layout change
+build/extracted/trim.spice: build/gds/trim.gds blocks/trim.spice
+	$(SIGNOFF) extract signoff/trim.toml trim
+
+# committed pictures for the datasheet, remade by hand after a layout change
 layout-png: build/gds/ramp_pair.gds
 	$(call klayout_run,layout/ramp_pair_png.py)
+
+trim-png: build/gds/trim.gds
+	$(call klayout_run,layout/trim_png.py)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

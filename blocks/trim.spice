@@ -38,38 +38,46 @@ XMPCPT4   T31   VBPC  PTS4  VDDA sg13_hv_pmos w=4u l=4u
 * keeps 0.77 of the reach. Tap 16 equals the former single resistor (w=2u
 * l=308u), so VREF stays at 1.05 V at 27 C and code 16. The steps are w=8u to
 * keep them near 1 um long.
-XRR00  R00   E3  VSS rppd w=2u l=303.135u
-XRR01  R01   R00 VSS rppd w=8u l=0.929u
-XRR02  R02   R01 VSS rppd w=8u l=0.931u
-XRR03  R03   R02 VSS rppd w=8u l=0.933u
+* XRR00 is drawn as four straight stripes in series. Each added stripe brings
+* two heads (35 Ohm), so the stripes are shorter by three heads (0.270 um each)
+* than a quarter of the former 303.135 um, and every tap stays within 0.002 %
+* of its former resistance. All steps are on the 5 nm grid on which Magic reads
+* the layout.
+XRR00A RA1   E3  VSS rppd w=2u l=75.580u
+XRR00B RA2   RA1 VSS rppd w=2u l=75.580u
+XRR00C RA3   RA2 VSS rppd w=2u l=75.580u
+XRR00D R00   RA3 VSS rppd w=2u l=75.580u
+XRR01  R01   R00 VSS rppd w=8u l=0.930u
+XRR02  R02   R01 VSS rppd w=8u l=0.930u
+XRR03  R03   R02 VSS rppd w=8u l=0.935u
 XRR04  R04   R03 VSS rppd w=8u l=0.935u
-XRR05  R05   R04 VSS rppd w=8u l=0.937u
-XRR06  R06   R05 VSS rppd w=8u l=0.939u
-XRR07  R07   R06 VSS rppd w=8u l=0.941u
-XRR08  R08   R07 VSS rppd w=8u l=0.943u
+XRR05  R05   R04 VSS rppd w=8u l=0.935u
+XRR06  R06   R05 VSS rppd w=8u l=0.940u
+XRR07  R07   R06 VSS rppd w=8u l=0.940u
+XRR08  R08   R07 VSS rppd w=8u l=0.945u
 XRR09  R09   R08 VSS rppd w=8u l=0.945u
-XRR10  R10   R09 VSS rppd w=8u l=0.947u
-XRR11  R11   R10 VSS rppd w=8u l=0.949u
-XRR12  R12   R11 VSS rppd w=8u l=0.951u
-XRR13  R13   R12 VSS rppd w=8u l=0.953u
+XRR10  R10   R09 VSS rppd w=8u l=0.945u
+XRR11  R11   R10 VSS rppd w=8u l=0.950u
+XRR12  R12   R11 VSS rppd w=8u l=0.950u
+XRR13  R13   R12 VSS rppd w=8u l=0.955u
 XRR14  R14   R13 VSS rppd w=8u l=0.955u
-XRR15  R15   R14 VSS rppd w=8u l=0.957u
-XRR16  R16   R15 VSS rppd w=8u l=0.959u
-XRR17  R17   R16 VSS rppd w=8u l=0.961u
-XRR18  R18   R17 VSS rppd w=8u l=0.963u
+XRR15  R15   R14 VSS rppd w=8u l=0.955u
+XRR16  R16   R15 VSS rppd w=8u l=0.960u
+XRR17  R17   R16 VSS rppd w=8u l=0.960u
+XRR18  R18   R17 VSS rppd w=8u l=0.965u
 XRR19  R19   R18 VSS rppd w=8u l=0.965u
-XRR20  R20   R19 VSS rppd w=8u l=0.968u
+XRR20  R20   R19 VSS rppd w=8u l=0.970u
 XRR21  R21   R20 VSS rppd w=8u l=0.970u
-XRR22  R22   R21 VSS rppd w=8u l=0.972u
-XRR23  R23   R22 VSS rppd w=8u l=0.974u
-XRR24  R24   R23 VSS rppd w=8u l=0.976u
-XRR25  R25   R24 VSS rppd w=8u l=0.978u
+XRR22  R22   R21 VSS rppd w=8u l=0.970u
+XRR23  R23   R22 VSS rppd w=8u l=0.975u
+XRR24  R24   R23 VSS rppd w=8u l=0.975u
+XRR25  R25   R24 VSS rppd w=8u l=0.980u
 XRR26  R26   R25 VSS rppd w=8u l=0.980u
-XRR27  R27   R26 VSS rppd w=8u l=0.982u
-XRR28  R28   R27 VSS rppd w=8u l=0.984u
-XRR29  R29   R28 VSS rppd w=8u l=0.986u
-XRR30  R30   R29 VSS rppd w=8u l=0.988u
-XRR31  R31   R30 VSS rppd w=8u l=0.991u
+XRR27  R27   R26 VSS rppd w=8u l=0.980u
+XRR28  R28   R27 VSS rppd w=8u l=0.985u
+XRR29  R29   R28 VSS rppd w=8u l=0.985u
+XRR30  R30   R29 VSS rppd w=8u l=0.990u
+XRR31  R31   R30 VSS rppd w=8u l=0.990u
 
 * ------------------------------------------------------------------------------
 * VPTAT string, 32 taps
@@ -77,38 +85,47 @@ XRR31  R31   R30 VSS rppd w=8u l=0.991u
 * Tap k sits at R16 x 1.00167^(k-16) above VSS (R16 = 72.9 kOhm), so every
 * code step scales VPTAT by 0.167 %. Segment lengths include the rppd heads
 * (35 Ohm at w=2u, 17.5 Ohm at w=4u).
-XRT00  T00   VSS VSS rppd w=2u l=548.903u
-XRT01  T01   T00 VSS rppd w=4u l=1.559u
-XRT02  T02   T01 VSS rppd w=4u l=1.562u
+* XRT00 is eight stripes, shorter by seven heads than an eighth of the former
+* 548.903 um, for the same reason as XRR00.
+XRT00A TA1   VSS VSS rppd w=2u l=68.375u
+XRT00B TA2   TA1 VSS rppd w=2u l=68.375u
+XRT00C TA3   TA2 VSS rppd w=2u l=68.375u
+XRT00D TA4   TA3 VSS rppd w=2u l=68.375u
+XRT00E TA5   TA4 VSS rppd w=2u l=68.375u
+XRT00F TA6   TA5 VSS rppd w=2u l=68.375u
+XRT00G TA7   TA6 VSS rppd w=2u l=68.375u
+XRT00H T00   TA7 VSS rppd w=2u l=68.375u
+XRT01  T01   T00 VSS rppd w=4u l=1.560u
+XRT02  T02   T01 VSS rppd w=4u l=1.560u
 XRT03  T03   T02 VSS rppd w=4u l=1.565u
-XRT04  T04   T03 VSS rppd w=4u l=1.568u
-XRT05  T05   T04 VSS rppd w=4u l=1.571u
-XRT06  T06   T05 VSS rppd w=4u l=1.574u
-XRT07  T07   T06 VSS rppd w=4u l=1.577u
+XRT04  T04   T03 VSS rppd w=4u l=1.570u
+XRT05  T05   T04 VSS rppd w=4u l=1.570u
+XRT06  T06   T05 VSS rppd w=4u l=1.575u
+XRT07  T07   T06 VSS rppd w=4u l=1.575u
 XRT08  T08   T07 VSS rppd w=4u l=1.580u
-XRT09  T09   T08 VSS rppd w=4u l=1.583u
-XRT10  T10   T09 VSS rppd w=4u l=1.586u
-XRT11  T11   T10 VSS rppd w=4u l=1.589u
-XRT12  T12   T11 VSS rppd w=4u l=1.593u
-XRT13  T13   T12 VSS rppd w=4u l=1.596u
-XRT14  T14   T13 VSS rppd w=4u l=1.599u
-XRT15  T15   T14 VSS rppd w=4u l=1.602u
+XRT09  T09   T08 VSS rppd w=4u l=1.585u
+XRT10  T10   T09 VSS rppd w=4u l=1.585u
+XRT11  T11   T10 VSS rppd w=4u l=1.590u
+XRT12  T12   T11 VSS rppd w=4u l=1.595u
+XRT13  T13   T12 VSS rppd w=4u l=1.595u
+XRT14  T14   T13 VSS rppd w=4u l=1.600u
+XRT15  T15   T14 VSS rppd w=4u l=1.600u
 XRT16  T16   T15 VSS rppd w=4u l=1.605u
-XRT17  T17   T16 VSS rppd w=4u l=1.608u
-XRT18  T18   T17 VSS rppd w=4u l=1.611u
-XRT19  T19   T18 VSS rppd w=4u l=1.614u
-XRT20  T20   T19 VSS rppd w=4u l=1.618u
-XRT21  T21   T20 VSS rppd w=4u l=1.621u
-XRT22  T22   T21 VSS rppd w=4u l=1.624u
-XRT23  T23   T22 VSS rppd w=4u l=1.627u
+XRT17  T17   T16 VSS rppd w=4u l=1.610u
+XRT18  T18   T17 VSS rppd w=4u l=1.610u
+XRT19  T19   T18 VSS rppd w=4u l=1.615u
+XRT20  T20   T19 VSS rppd w=4u l=1.620u
+XRT21  T21   T20 VSS rppd w=4u l=1.620u
+XRT22  T22   T21 VSS rppd w=4u l=1.625u
+XRT23  T23   T22 VSS rppd w=4u l=1.625u
 XRT24  T24   T23 VSS rppd w=4u l=1.630u
-XRT25  T25   T24 VSS rppd w=4u l=1.633u
-XRT26  T26   T25 VSS rppd w=4u l=1.637u
+XRT25  T25   T24 VSS rppd w=4u l=1.635u
+XRT26  T26   T25 VSS rppd w=4u l=1.635u
 XRT27  T27   T26 VSS rppd w=4u l=1.640u
-XRT28  T28   T27 VSS rppd w=4u l=1.643u
-XRT29  T29   T28 VSS rppd w=4u l=1.646u
-XRT30  T30   T29 VSS rppd w=4u l=1.649u
-XRT31  T31   T30 VSS rppd w=4u l=1.653u
+XRT28  T28   T27 VSS rppd w=4u l=1.645u
+XRT29  T29   T28 VSS rppd w=4u l=1.645u
+XRT30  T30   T29 VSS rppd w=4u l=1.650u
+XRT31  T31   T30 VSS rppd w=4u l=1.655u
 
 * ------------------------------------------------------------------------------
 * Level-up, VDDD to VDDA
@@ -285,23 +302,5 @@ XSR3_03 M4_01  SEL3  M3_03  VSS sg13_hv_nmos w=1u l=0.5u
 * level 4
 XSR4_00 VREF   SEL4N M4_00  VSS sg13_hv_nmos w=1u l=0.5u
 XSR4_01 VREF   SEL4  M4_01  VSS sg13_hv_nmos w=1u l=0.5u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CW1    VREF   VSS 10f
-CW2    VPTAT  VSS 10f
-CW3    T31    VSS 5f
-CW4    R31    VSS 5f
-CWS0   SEL0   VSS 5f
-CWSN0  SEL0N  VSS 5f
-CWS1   SEL1   VSS 5f
-CWSN1  SEL1N  VSS 5f
-CWS2   SEL2   VSS 5f
-CWSN2  SEL2N  VSS 5f
-CWS3   SEL3   VSS 5f
-CWSN3  SEL3N  VSS 5f
-CWS4   SEL4   VSS 5f
-CWSN4  SEL4N  VSS 5f
 
 .ends trim
