@@ -577,3 +577,30 @@ fix, block by block.
    ramp_pair build side by side, and in one CI run one build found the file gone
    (FileNotFoundError on rfpmosHV_code_pre.py), so the fault ramp_cap_via was not judged.
    The Makefile now gives every layout run a temporary directory of its own.
+
+6.9 Trim shapes off the drawing grid
+   The first DRC of the trim layout found shapes of every layer off the 5 nm grid. The
+   string steps were centred on a fixed pitch, and half of a length such as 0.935 um lies
+   off that grid, which moved every block placed after them. Ring contacts centred on a
+   side had the same fault and came out 0.165 um wide (CntB.a1, CntB.b2). Steps are now
+   placed edge to edge from their own lengths, and every drawn coordinate and contact row
+   starts on the grid.
+
+6.10 Implant gaps between string steps
+   At a step pitch of 2.25 um the heads of neighbouring steps left 0.04 um between their
+   pSD and EXTBlock shapes, which the rules want merged or 0.31 um apart (pSD.b, EXTB.b).
+   The bodies are now 1.16 um apart, so the head implants overlap and the head poly keeps
+   0.30 um.
+
+6.11 String steps read on a 5 nm grid
+   Magic reads the layout on a 5 nm grid and extracted the 0.929 um step as 0.93 um, so
+   the extracted string would not have been the schematic's. Every step of blocks/trim.spice
+   is now rounded to 5 nm, and the long bottom segments are split into straight stripes
+   shortened by the added heads. An operating-point run of the former and the new strings
+   moved no tap by more than 0.0014 % at tt, 0.0096 % at ss_cold and 0.0057 % at ff_hot.
+
+6.12 Integer placement read as a rotation
+   A first probe layout placed cells with pya.DTrans(11, 0), and KLayout took the two
+   integers as a rotation code and a mirror flag, so the resistors were turned and
+   overlapped and Magic extracted one device out of three. Every placement in the layout
+   scripts passes floats.

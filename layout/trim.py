@@ -104,8 +104,9 @@ def contacts(cell, x0, y0, x1, y1):
     horizontal = x1 - x0 > y1 - y0
     c0, c1 = (x0, x1) if horizontal else (y0, y1)
     count = int((c1 - c0 - 0.16) // 0.36)
+    first = snap(c0 + (c1 - c0 - (count - 1) * 0.36) / 2)
     for k in range(count):
-        at = c0 + (c1 - c0 - (count - 1) * 0.36) / 2 + k * 0.36
+        at = first + k * 0.36
         if horizontal:
             square(cell, "cont", at, (y0 + y1) / 2, 0.08)
         else:
@@ -391,40 +392,46 @@ def copies_block():
 
 
 def long_block(name, stripes, first, last, top_y):
-    """Long string segment as straight stripes below the channel.
+    """Long string segment as straight stripes stacked below the channel.
 
-    Stripes are joined at alternate ends, so an even count brings both ends of
-    the segment to the top. A dummy stripe tied to VSS closes each side.
+    The stripes lie along x and are joined at alternate ends, so an even count
+    brings both ends of the segment to the left. The lower end steps out on a
+    Metal1 tab, so the two Metal2 lines up to the channel run side by side. A
+    dummy stripe tied to the ring closes the stack above and below.
     """
     block = Block(name, PTOP)
     specs = [DEVICES[s] for s in stripes]
     w, l = specs[0]["w"], specs[0]["l"]
     pitch = w + 2 * 0.2 + STRIPE_GAP
-    x, y0 = 0.0, top_y - l
-    heads = []
-    for index in range(len(specs) + 2):
-        sx = x + index * pitch
-        block.cell.insert(pya.DCellInstArray(resistor(w, l).cell_index(), pya.DTrans(sx, y0)))
-        heads.append((sx + w / 2, y0 - 0.28, y0 + l + 0.28))
+    count = len(specs)
+    bottoms = [top_y - w - index * pitch for index in range(count + 2)]
+    for y in bottoms:
+        block.cell.insert(pya.DCellInstArray(resistor(w, l).cell_index(), pya.DTrans(1, False, l, y)))
+    left, right = -0.28, l + 0.28
 
     # dummies, both heads on the ring
-    x_lo = x - 0.2 - RING_GAP
-    x_hi = x + (len(specs) + 1) * pitch + w + 0.2 + RING_GAP
-    for index, edge in ((0, x_lo - RING / 2), (len(specs) + 1, x_hi + RING / 2)):
-        hx, yb, yt = heads[index]
-        for hy in (yb, yt):
-            box(block.cell, "m1", edge, hy - 0.15, hx, hy + 0.15)
+    x_lo = -HEAD - RING_GAP - 0.8
+    x_hi = l + HEAD + RING_GAP
+    for y in (bottoms[0], bottoms[-1]):
+        box(block.cell, "m1", x_lo - RING / 2, y + w / 2 - 0.15, left, y + w / 2 + 0.15)
+        box(block.cell, "m1", right, y + w / 2 - 0.15, x_hi + RING / 2, y + w / 2 + 0.15)
 
-    # serpentine, bottom joins first
-    for index in range(1, len(specs)):
-        hy = heads[index][1] if index % 2 else heads[index][2]
-        box(block.cell, "m1", heads[index][0], hy - 0.15, heads[index + 1][0], hy + 0.15)
-    for net, index in ((first, 1), (last, len(specs))):
-        hx, _, yt = heads[index]
-        square(block.cell, "via1", hx, yt, VIA / 2)
-        block.stub(net, hx, yt, False)
+    # serpentine, right end joins first
+    for index in range(1, count):
+        hx = right if index % 2 else left
+        box(block.cell, "m1", hx - 0.15, bottoms[index + 1] + 0.02, hx + 0.15, bottoms[index] + w - 0.02)
 
-    x_lo, y_lo, x_hi, y_hi = ring(block.cell, x_lo, y0 - HEAD - RING_GAP, x_hi, y0 + l + HEAD + RING_GAP)
+    # segment ends
+    y = bottoms[1] + w - 0.3
+    square(block.cell, "via1", left, y, VIA / 2)
+    block.stub(first, left, y, False)
+    y, tab = bottoms[count] + w / 2, left - 0.7
+    box(block.cell, "m1", tab - 0.15, y - 0.15, left, y + 0.15)
+    square(block.cell, "via1", tab, y, VIA / 2)
+    block.stub(last, tab, y, False)
+
+    x_lo, y_lo, x_hi, y_hi = ring(block.cell, x_lo, bottoms[-1] - 0.2 - RING_GAP,
+                                  x_hi, top_y + 0.2 + RING_GAP)
     block.tie("VSS", x_lo, x_hi, y_hi - RING / 2, False)
     return block
 
@@ -495,13 +502,14 @@ def main():
     area = top.place(leaves_block("vref_leaves", "XSR", "XRR"), area.right + BLOCK_GAP)
     copies = top.place(copies_block(), area.right + BLOCK_GAP)
 
-    # long segments below the copies, which have no NMOS row
+    # long segments below the copies, which have no NMOS row, in rings of the
+    # same net and so close together
     ref, ptat = stripes_of("XRR"), stripes_of("XRT")
     top_y = -3.0
-    x = copies.left + 2.0
+    x = area.right + 2.0
     block = long_block("vref_long", ref, DEVICES[ref[0]]["b"], DEVICES[ref[-1]]["a"], top_y)
     area = top.place(block, x)
-    x = area.right + BLOCK_GAP
+    x = area.right + 2.0
     block = long_block("vptat_long", ptat, DEVICES[ptat[0]]["b"], DEVICES[ptat[-1]]["a"], top_y)
     top.place(block, x)
 

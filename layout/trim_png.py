@@ -11,7 +11,7 @@ import pya
 GDS    = os.environ.get("TRIM_GDS", "build/gds/trim.gds")
 PNG    = os.environ.get("TRIM_PNG", "layout/trim.png")
 WIDTH  = 1600
-HEIGHT = 380
+HEIGHT = 260
 
 # ------------------------------------------------------------------------------
 # Layers shown
