@@ -24,16 +24,15 @@ VIA        = 0.19
 RING       = 0.36    # tap ring width
 RING_GAP   = 1.2     # device edge to ring
 DEVICE_GAP = 0.6
-GROUP_GAP  = 6.5     # wells of different nets 1.8 apart, beyond both rings
 BLOCK_GAP  = 8.0
 TRACK0     = 2.0     # first track above the NMOS diffusion edge
 HEAD       = 0.61    # rppd head beyond the body, as the PCell draws it
 STEP_GAP   = 1.16    # body to body of neighbouring steps, implants merged
-STRIPE_GAP = 1.0     # long stripes, body to body beyond their implant
+STRIPE_GAP = 1.0     # long stripes, implant to implant
 
 PCELL = {"nh": "nmosHV", "ph": "pmosHV"}
 
-SCHEMATIC = os.environ.get("TRIM_SCHEMATIC", "blocks/trim.spice")
+SCHEMATIC = "blocks/trim.spice"
 
 # ------------------------------------------------------------------------------
 # Schematic
