@@ -94,7 +94,7 @@ flow:
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/gds/ramp_pair.gds build/gds/bandgap.gds
+layout: build/gds/ramp_pair.gds build/gds/bandgap.gds build/gds/trim.gds
 
 # The kit's cell library writes its preprocessed cell code under a fixed name in
 # the temporary directory, so each layout run gets a directory of its own to
@@ -110,8 +110,12 @@ build/gds/ramp_pair.gds: layout/ramp_pair.py
 build/gds/bandgap.gds: layout/bandgap.py blocks/bandgap.spice
 	$(call klayout_run,layout/bandgap.py)
 
+# trim reads its devices and sizes from its schematic
+build/gds/trim.gds: layout/trim.py blocks/trim.spice
+	$(call klayout_run,layout/trim.py)
+
 # flat netlists of the drawn blocks, as signoff simulates them
-extract: build/extracted/ramp_pair.spice build/extracted/bandgap_selft0.spice
+extract: build/extracted/ramp_pair.spice build/extracted/bandgap_selft0.spice build/extracted/trim.spice
 
 build/extracted/ramp_pair.spice: build/gds/ramp_pair.gds blocks/ramp_pair.spice blocks/converter.spice \
                                  blocks/comparator.spice blocks/phase_driver.spice
@@ -125,10 +129,14 @@ build/extracted/bandgap.spice: build/gds/bandgap.gds blocks/bandgap.spice
 build/extracted/bandgap_selft0.spice: build/extracted/bandgap.spice tools/selft_off.py
 	$(PYTHON) tools/selft_off.py $< $@
 
+build/extracted/trim.spice: build/gds/trim.gds blocks/trim.spice
+	$(SIGNOFF) extract signoff/trim.toml trim
+
 # committed pictures for the datasheet, remade by hand after a layout change
-layout-png: build/gds/ramp_pair.gds build/gds/bandgap.gds
+layout-png: build/gds/ramp_pair.gds build/gds/bandgap.gds build/gds/trim.gds
 	$(call klayout_run,layout/ramp_pair_png.py)
 	$(call klayout_run,layout/bandgap_png.py)
+	$(call klayout_run,layout/trim_png.py)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -149,6 +157,7 @@ test: rtl layout extract
 	 { drawn_status=0; \
 	   $(SIGNOFF) run signoff/ramp_pair.toml > build/ramp_pair-signoff.log 2>&1 || drawn_status=1; \
 	   $(SIGNOFF) run signoff/bandgap.toml > build/bandgap-signoff.log 2>&1 || drawn_status=1; \
+	   $(SIGNOFF) run signoff/trim.toml > build/trim-signoff.log 2>&1 || drawn_status=1; \
 	   exit $$drawn_status; } & drawn=$$!; \
 	 status=0; $(SIGNOFF) run signoff/pantherm.toml || status=$$?; \
 	 echo "---- constants check ----"; \
@@ -156,6 +165,7 @@ test: rtl layout extract
 	 wait $$drawn || status=1; \
 	 echo "---- signoff/ramp_pair.toml ----"; cat build/ramp_pair-signoff.log; \
 	 echo "---- signoff/bandgap.toml ----"; cat build/bandgap-signoff.log; \
+	 echo "---- signoff/trim.toml ----"; cat build/trim-signoff.log; \
 	 exit $$status
 
 pytest:
@@ -165,6 +175,7 @@ signoff: rtl layout extract
 	$(SIGNOFF) run signoff/pantherm.toml
 	$(SIGNOFF) run signoff/ramp_pair.toml
 	$(SIGNOFF) run signoff/bandgap.toml
+	$(SIGNOFF) run signoff/trim.toml
 
 # ------------------------------------------------------------------------------
 # Design runs
