@@ -229,8 +229,8 @@ and the run or test that covers it.
 
 The landing that drew ramp_pair was run on a clean clone and read with the plan for
 power-down, the corrected reading and the drawn core. The table below holds the findings
-that power-down, the CI budget, the corrected reading and the spread after trim answer.
-W2 is entered with the part that answers it.
+that power-down, the CI budget, the corrected reading, the spread after trim and the drawn
+bandgap answer.
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +290,19 @@ W2 is entered with the part that answers it.
        operation is unchanged (110.68 against 110.66 uA with run high at tt).
      - startup and wake_time at every corner and crossing (make crossings), and the
        planted fault startup_disconnected, which now opens both injectors.
+   * - W2
+     - The kit's npn13G2 subcircuit defaults to selft=1 and Magic's extraction writes no
+       selft, so every extracted unit of Q1, Q2, Q3 and the dummy rings would simulate with
+       its thermal node, which stalls the solver at zero current and in the cold.
+     - Serious once the bandgap is drawn
+     - The drawn bandgap is signed off on a netlist made from signoff's extraction by
+       tools/selft_off.py, which sets selft=0 on all 232 npn13G2 instances (144 of Q1 and
+       Q2, 16 of Q3, 72 dummies) and refuses a netlist in which any instance lacks it. It
+       reaches signoff through the extracted key of signoff/bandgap.toml. The macro's
+       benches still simulate the bandgap's schematic.
+     - The pytest cases of tools/selft_off.py (one unit without selft=0, a cut-short and
+       an empty netlist must fail) and the vref_code16 row of signoff/bandgap.toml at every
+       corner on that netlist.
    * - W4
      - The planned corrected law A·mu + B + C·(mu - mu_c)² spans only 1, mu and mu², so
        A, B and mu_c can move together without changing any reading and its fit is
