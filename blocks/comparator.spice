@@ -37,10 +37,20 @@ XMTC7 TAIL VBPC TS7  VDDA sg13_hv_pmos w=4u l=4u
 * minimum devices to hold their threshold sigma near 9 mV.
 XM1   D1   INP  TAIL TAIL sg13_hv_pmos w=4u    l=0.5u
 XM2   D2   INN  TAIL TAIL sg13_hv_pmos w=4u    l=0.5u
-XM3   D1   D1   VSS  VSS  sg13_hv_nmos w=0.66u l=0.9u
-XM4   D2   D2   VSS  VSS  sg13_hv_nmos w=0.66u l=0.9u
-XM3X  D1   D2   VSS  VSS  sg13_hv_nmos w=0.4u  l=0.9u
-XM4X  D2   D1   VSS  VSS  sg13_hv_nmos w=0.4u  l=0.9u
+
+* Each load is a series pair of half-length devices at full width (0.66u and
+* 0.4u by 2 x 0.45u), so the layout places all four loads in one common
+* centroid without narrowing a device. Width halves of 0.2u would shift the
+* threshold (narrow-width effect) and pass 13% more current than 0.4u. The two
+* pairs have the same structure, so the cross-coupling stays at 0.6.
+XM3A  D1   D1   N3   VSS  sg13_hv_nmos w=0.66u l=0.45u
+XM3B  N3   D1   VSS  VSS  sg13_hv_nmos w=0.66u l=0.45u
+XM4A  D2   D2   N4   VSS  sg13_hv_nmos w=0.66u l=0.45u
+XM4B  N4   D2   VSS  VSS  sg13_hv_nmos w=0.66u l=0.45u
+XM3XA D1   D2   N3X  VSS  sg13_hv_nmos w=0.4u  l=0.45u
+XM3XB N3X  D2   VSS  VSS  sg13_hv_nmos w=0.4u  l=0.45u
+XM4XA D2   D1   N4X  VSS  sg13_hv_nmos w=0.4u  l=0.45u
+XM4XB N4X  D1   VSS  VSS  sg13_hv_nmos w=0.4u  l=0.45u
 
 * ------------------------------------------------------------------------------
 * Push-pull second stage

@@ -52,10 +52,14 @@ XMT7   ph  4    8     TS7   VBP   VDDA  1
 XMTC7  ph  4    4     TAIL  VBPC  TS7   1
 XM1    ph  4    0.5   D1    INP   TAIL  2
 XM2    ph  4    0.5   D2    INN   TAIL  2
-XM3    nh  0.66 0.9   D1    D1    VSS   2
-XM4    nh  0.66 0.9   D2    D2    VSS   2
-XM3X   nh  0.4  0.9   D1    D2    VSS   1
-XM4X   nh  0.4  0.9   D2    D1    VSS   1
+XM3A   nh  0.66 0.45  D1    D1    N3    1
+XM3B   nh  0.66 0.45  N3    D1    VSS   1
+XM4A   nh  0.66 0.45  D2    D2    N4    1
+XM4B   nh  0.66 0.45  N4    D2    VSS   1
+XM3XA  nh  0.4  0.45  D1    D2    N3X   1
+XM3XB  nh  0.4  0.45  N3X   D2    VSS   1
+XM4XA  nh  0.4  0.45  D2    D1    N4X   1
+XM4XB  nh  0.4  0.45  N4X   D1    VSS   1
 XM5    nh  0.33 0.45  P1    D1    VSS   1
 XM6    nh  0.5  0.45  O2    D2    VSS   1
 XM7    ph  0.3  0.45  P1    P1    VDDA  1
@@ -497,6 +501,8 @@ CENTRE_TRACKS = dict(INDEX, **{"P.RAMPA": INDEX["RAMPA"], "P.RAMPB": INDEX["RAMP
                                "R.RAMPA": INDEX["D1"], "R.RAMPB": INDEX["D2"],
                                "P.CHARGE": INDEX["CHARGE"], "R.CHARGE": INDEX["TS2"],
                                "P.CS": INDEX["P1"], "R.CS": INDEX["TS4"]})
+# The tail source tracks end before the loads, whose series nodes reuse them.
+CONVERTER_TRACKS = dict(INDEX, N3=INDEX["TS3"], N4=INDEX["TS4"], N3X=INDEX["TS5"], N4X=INDEX["TS6"])
 SHIFTER_TRACKS = dict(INDEX, TB=INDEX["TAIL"], TD=INDEX["P1"], TE=INDEX["O2"], OSC=INDEX["CMP"],
                       RUN=INDEX["TAIL"], RUNL=INDEX["P1"], RUNLB=INDEX["O2"])
 
@@ -507,7 +513,7 @@ def converter_block():
     devices.update(table(COMPARATOR))
     logic = phase_driver()
     devices.update(logic)
-    block = Block("converter", devices, INDEX, PTOP)
+    block = Block("converter", devices, CONVERTER_TRACKS, PTOP)
 
     tails = [name for name in devices if name.startswith("XMT")]
     order = "XPH1 XPH2 XSA1 XSA2 XRA1 XSB1 XRB1 XDL1 XDL2 XSW0 XSW1 XSW2 XSW7 XSW8 XSW3 XSW4 XSW5 XSW6"
@@ -518,7 +524,9 @@ def converter_block():
     # tails beside the centre, then the comparator core, the switches and the
     # phase driver, so that every switch drive stays short
     x = block.row([("VDDA", tails)], pmos=True)
-    nmos_end = block.row([("VSS", ["~XM3", "XM3", "XM4", "XM3X", "XM4X", "XM4", "XM3", "~XM3",
+    # Loads in one common centroid, upper halves left and lower halves right.
+    loads = ["XM3A", "XM4A", "XM3XA", "XM4XA", "XM4XB", "XM3XB", "XM4B", "XM3B"]
+    nmos_end = block.row([("VSS", ["~XM3A"] + loads + ["~XM3B",
                                    "XM5", "XM6", "XMON",
                                    "XTAN", "XTVPN", "XDNN", "XDPN", "XTVNN", "XTBN",
                                    "XRA", "XRB"])], pmos=False, x=x)
