@@ -18,14 +18,16 @@ MODEL_TOP    := model/pantherm_model.sv tb/pantherm_model_top.sv
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 KLAYOUT  ?= klayout
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl rtl-test logic-bench reset-test flow model-convert layout extract layout-png test \
+.PHONY: all rtl rtl-test logic-bench reset-test flow model-convert layout extract lef layout-png area floorplan test \
         constants-check pytest signoff convert constants crossings spread split lock transfer periods \
         noise vref plots clean
 
-all: rtl layout
+all: rtl layout lef
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -94,6 +96,9 @@ flow:
 # Layout
 # ------------------------------------------------------------------------------
 
+# blocks drawn so far, each with build/gds/CELL.gds
+DRAWN := ramp_pair
+
 layout: build/gds/ramp_pair.gds
 
 # The kit's cell library writes its preprocessed cell code under a fixed name in
@@ -114,9 +119,27 @@ build/extracted/ramp_pair.spice: build/gds/ramp_pair.gds blocks/ramp_pair.spice 
                                  blocks/comparator.spice blocks/phase_driver.spice
 	$(SIGNOFF) extract signoff/ramp_pair.toml ramp_pair
 
+# LEF abstract of each drawn block. A failed run leaves no LEF behind.
+lef: $(DRAWN:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/%.gds tools/lef.tcl
+	@mkdir -p build/lef
+	@rm -f $@
+	LEF_CELL=$* LEF_GDS=$< LEF_OUT=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tools/lef.tcl \
+	  > build/lef/$*.log 2>&1 || { cat build/lef/$*.log >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "no LEF written for $*" >&2; exit 1; }
+
 # committed picture for the datasheet, remade by hand after a layout change
 layout-png: build/gds/ramp_pair.gds
 	$(call klayout_run,layout/ramp_pair_png.py)
+
+# block sizes and their sum, with pantherm_ctrl from the flow in build/flow
+area: $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) tools/area.py $^ --flow build/flow
+
+# committed floorplan picture, remade by hand after a layout or flow change
+floorplan: $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) layout/floorplan_png.py $^ --flow build/flow --out layout/floorplan.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -129,7 +152,7 @@ layout-png: build/gds/ramp_pair.gds
 # runs have time-outs that a starved process would miss; it is short, and it
 # no longer waits for the macro's faults. Both results are printed once the
 # macro's sign-off ends.
-test: rtl layout extract
+test: rtl layout extract lef
 	$(PYTHON) -m pytest -q
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
@@ -145,7 +168,7 @@ test: rtl layout extract
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl layout
+signoff: rtl layout lef
 	$(SIGNOFF) run signoff/pantherm.toml
 	$(SIGNOFF) run signoff/ramp_pair.toml
 
@@ -223,7 +246,7 @@ split: extract
 	$(SPLIT) comparators --seeds 8 --jobs 2
 	$(SPLIT) report
 
-# the typical part near mu = 2/3, three long runs
+# the typical part on a 0.02 C grid across mu = 2/3, two long runs at a time
 lock: rtl layout
 	$(call record,lock,Oscillator lock near mu of 2/3,\
 	  $(SIGNOFF) sim -j 1 $(RECORDS) lock --corner tt)
