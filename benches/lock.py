@@ -4,11 +4,12 @@
 # ==============================================================================
 """Command bench of signoff, run outside CI by `make lock`.
 
-Near 11.5 C the PTAT oscillator makes two periods in the time of three
+Near mu = 2/3 the PTAT oscillator makes two periods in the time of three
 reference periods, the ratio at which the pair is most likely to pull into
-lock through the shared bias and supply. Three long runs 0.1 C apart show
-whether mu still follows the reading law there. The three runs go in
-parallel, one ngspice thread each.
+lock through the shared bias and supply. Long runs on a grid of 0.02 C are
+placed around the aimed crossing until two neighbours lie on either side of
+2/3, and mu across them shows whether it still follows the reading law.
+Two runs go in parallel, one ngspice thread each.
 """
 
 import os
@@ -19,12 +20,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pantherm.constants import DESIGN                                # noqa: E402
-from pantherm.lock import locked, mu_slope                           # noqa: E402
+from pantherm.lock import crossing, locked, mu_slope, next_temps     # noqa: E402
 from pantherm.sim import measure_mu                                  # noqa: E402
 from pantherm.trim import CENTRE_CODE                                # noqa: E402
 
-PERIODS = 40
-STEP_C  = 0.1
+PERIODS  = 40
+STEP_C   = 0.02
+SLOPE_C  = 0.1     # second run of the first pair, for the local slope of mu
+MAX_RUNS = 10
+WORKERS  = 2
+TARGET   = 2 / 3
 
 
 def main():
@@ -34,22 +39,54 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
 
-    centre = round(DESIGN.slope_c * 2 / 3 + DESIGN.offset_c, 2)
-    temps = [centre - STEP_C, centre, centre + STEP_C]
+    results = {}
 
-    def one(index):
-        return measure_mu(header, netlist, folder, f"t{index}", temps[index], vdd, vddd,
-                          CENTRE_CODE, periods=PERIODS)
+    def one(job):
+        index, temp = job
+        return temp, measure_mu(header, netlist, folder, f"t{index}", temp, vdd, vddd,
+                                CENTRE_CODE, periods=PERIODS)["mu"]
 
-    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
-        mus = [result["mu"] for result in pool.map(one, range(len(temps)))]
+    def run(temps):
+        jobs = list(enumerate(temps, len(results)))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            for temp, mu in pool.map(one, jobs):
+                results[temp] = mu
+                print(f"run at {temp:.2f} C, mu {mu:.7f}", file=sys.stderr, flush=True)
 
-    print(f"temp_c = {centre:.2f}")
-    for index, mu in enumerate(mus):
-        print(f"mu_{index} = {mu:.7f}")
-    print(f"slope_ppm_per_c = {mu_slope(temps, mus) * 1e6:.2f}")
+    # first pair on the grid, at the law's crossing and a little above it
+    centre = round(round((DESIGN.slope_c * TARGET + DESIGN.offset_c) / STEP_C) * STEP_C, 2)
+    run([centre, round(centre + SLOPE_C, 2)])
+
+    # grid runs nearest the aimed crossing, two at a time
+    found = crossing(list(results), list(results.values()), STEP_C, TARGET)
+    while found is None:
+        if len(results) >= MAX_RUNS:
+            print(f"no pair of runs {STEP_C} C apart crosses mu = 2/3 within {MAX_RUNS} runs",
+                  file=sys.stderr)
+            return 1
+        count = min(WORKERS, MAX_RUNS - len(results))
+        run(next_temps(list(results), list(results.values()), STEP_C, DESIGN.slope_c, count, TARGET))
+        found = crossing(list(results), list(results.values()), STEP_C, TARGET)
+
+    # lock decision on the grid runs at and beside the crossing
+    (low, mu_low), (high, mu_high) = found
+    middle = (low + high) / 2
+    near = sorted(t for t in results if abs(t - middle) <= 1.5 * STEP_C + 1e-9)
+    slope = mu_slope(near, [results[t] for t in near])
+
+    print(f"runs = {len(results)}")
+    for index, temp in enumerate(sorted(results)):
+        print(f"temp_{index}_c = {temp:.2f}")
+        print(f"mu_{index} = {results[temp]:.7f}")
+    print(f"below_c = {low:.2f}")
+    print(f"above_c = {high:.2f}")
+    print(f"mu_below = {mu_low:.7f}")
+    print(f"mu_above = {mu_high:.7f}")
+    print(f"nearest_gap_ppm = {min(abs(mu - TARGET) for mu in results.values()) * 1e6:.2f}")
+    print(f"slope_runs = {len(near)}")
+    print(f"slope_ppm_per_c = {slope * 1e6:.2f}")
     print(f"law_ppm_per_c = {1e6 / DESIGN.slope_c:.2f}")
-    print(f"locked = {int(locked(temps, mus, DESIGN.slope_c))}")
+    print(f"locked = {int(locked(near, [results[t] for t in near], DESIGN.slope_c))}")
     return 0
 
 

@@ -209,7 +209,7 @@ misses too, with the command that made it, to doc/records/:
 | `make crossings` | drift, startup, wake_time, pd_current, trim_steps and osc at ff 3.0 V 125 C, ss 3.6 V -40 C, sf and fs at 27 C, with passives and bipolars opposite to the MOS corner |
 | `make spread` | mismatch samples (16 at tt, 8 at ss_cold and ff_hot) trimmed at 27 C and read by both laws at -40 and 125 C |
 | `make split` | the spread after trim split by source, one group of instances at a time (doc/records/split.md and the mismatch note, section 7) |
-| `make lock` | the typical part near mu = 2/3, 40 periods at three temperatures 0.1 C apart |
+| `make lock` | the typical part near mu = 2/3, runs of 40 periods on a 0.02 C grid until two neighbours straddle it |
 
 `make plots` draws the datasheet's curves (doc/plots/) from the transfer and VREF records,
 with matplotlib. The datasheet is doc/datasheet.md.
