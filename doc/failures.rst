@@ -577,3 +577,23 @@ fix, block by block.
    ramp_pair build side by side, and in one CI run one build found the file gone
    (FileNotFoundError on rfpmosHV_code_pre.py), so the fault ramp_cap_via was not judged.
    The Makefile now gives every layout run a temporary directory of its own.
+
+6.9 Cross-coupled loads beside the centroid
+   The cross-coupled loads of each comparator (0.4u/0.9u) were single devices beside the
+   centre of the load group, because width halves of 0.2 um simulate as different devices.
+   At the load's bias near 0.9 V two 0.2 um halves pass 13% more current at 27 C than one
+   0.4 um device, and the 0.33 um halves of the diode loads differ from 0.66 um by -9 to
+   +8% between -40 and 125 C (DC runs of the kit's sg13_hv_nmos). Every load is now a
+   series pair of full-width halves of 0.45 um length, in the schematic and in the layout,
+   placed as one common centroid with upper halves on one side and lower halves on the
+   other. A series pair passes 3 to 10% more current than the single device, but diode and
+   cross-coupled pairs have the same structure, so their current ratio stays within 2% of
+   the single devices' (0.59 at 27 C). The comparator bench gives
+   0.121 to 0.136 mV of hysteresis and 3.17 to 3.42 ns of delay over 50 mismatch samples
+   at tt, and the signoff run of signoff/ramp_pair.toml passes with a gain error of
+   1.70 % at tt, 2.64 % at ss_cold and 0.42 % at ff_hot.
+
+6.10 Probe names written as LEF pins
+   Magic's `port makeall` turned every label into a port, including the text-only names
+   of the O2 probes, so the first LEF abstract had two pins that are no ports of the
+   block. The LEF script takes the ports that Magic reads from the pin layers alone.

@@ -101,7 +101,10 @@ def floorplan(gds_paths, flow):
     size = max(2.0, tallest / 12)
     for text, box in placed:
         frame(top, outline, box, size / 8)
-        name(top, label, text, box.left + size / 2, box.top + size * 0.4, size)
+        name(top, label, f"{text}  {box.width():.0f} x {box.height():.0f} um",
+             box.left + size / 2, box.top + size * 0.4, size)
+    name(top, label, "made by layout/floorplan_png.py, blocks as drawn, no top-level routing",
+         0, -size * 1.5, size * 0.7)
     return layout, top
 
 
