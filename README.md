@@ -183,8 +183,12 @@ bench around the model (`make logic-bench`), the reset test (`make reset-test`) 
 stock OpenROAD flow of pantherm_ctrl at the slow and fast corners with its power
 estimates (`make flow`, about 5 minutes on two threads, which writes only under build/).
 `make layout` draws it into build/gds/ramp_pair.gds with KLayout, and `make layout-png`
-remakes the committed picture layout/ramp_pair.png. `.ci/run` installs what is missing and
-runs it from a clean build.
+remakes the committed picture layout/ramp_pair.png. `make lef` writes a LEF abstract of
+each drawn block into build/lef/ with Magic, which signoff/ramp_pair.toml checks against
+the layout. `make area` prints the bounding box of each drawn block and of pantherm_ctrl's
+die from the flow in build/flow, with their sum, and `make floorplan` remakes the committed
+picture layout/floorplan.png of the same blocks side by side. `.ci/run` installs what is
+missing and runs it from a clean build.
 
 The host reads a trimmed part with the corrected law, T = c0 + c1·mu + c2·mu² with
 mu = result/8192, or with the specification's line when `--line` is given:
@@ -227,8 +231,8 @@ The files are laid out as the next table shows.
 | flow/ | settings, constraints and script of the stock OpenROAD flow of pantherm_ctrl |
 | benches/ | ngspice decks and the command benches (reading, trim, loop, model, spread, lock, transfer) |
 | pantherm/ | trim procedure, period measurement, fitted constants, block runs and model arithmetic, noise and record helpers (Python) |
-| tools/ | generator of pantherm/constants.py, the conversion command, the record writers and the plot scripts |
-| layout/ | KLayout script of the ramp_pair layout and its generated picture |
+| tools/ | generator of pantherm/constants.py, the conversion command, the record writers, the plot scripts, the area table and the Magic script of the LEF abstracts |
+| layout/ | KLayout script of the ramp_pair layout, its generated picture and the generator of the floorplan picture |
 | signoff/ | configurations, the locked limits and the pending list |
 | records/ | configuration of the records made outside CI |
 | doc/ | datasheet and its plots, design review findings, design failures, mismatch and charge-current notes, and the records |
