@@ -183,8 +183,12 @@ bench around the model (`make logic-bench`), the reset test (`make reset-test`) 
 stock OpenROAD flow of pantherm_ctrl at the slow and fast corners with its power
 estimates (`make flow`, about 5 minutes on two threads, which writes only under build/).
 `make layout` draws it into build/gds/ramp_pair.gds with KLayout, and `make layout-png`
-remakes the committed picture layout/ramp_pair.png. `.ci/run` installs what is missing and
-runs it from a clean build.
+remakes the committed picture layout/ramp_pair.png. `make lef` writes a LEF abstract of
+each drawn block into build/lef/ with Magic, which signoff/ramp_pair.toml checks against
+the layout. `make area` prints the bounding box of each drawn block and of pantherm_ctrl's
+die from the flow in build/flow, with their sum, and `make floorplan` remakes the committed
+picture layout/floorplan.png of the same blocks side by side. `.ci/run` installs what is
+missing and runs it from a clean build.
 
 The host reads a trimmed part with the corrected law, T = c0 + c1·mu + c2·mu² with
 mu = result/8192, or with the specification's line when `--line` is given:
@@ -209,7 +213,7 @@ misses too, with the command that made it, to doc/records/:
 | `make crossings` | drift, startup, wake_time, pd_current, trim_steps and osc at ff 3.0 V 125 C, ss 3.6 V -40 C, sf and fs at 27 C, with passives and bipolars opposite to the MOS corner |
 | `make spread` | mismatch samples (16 at tt, 8 at ss_cold and ff_hot) trimmed at 27 C and read by both laws at -40 and 125 C |
 | `make split` | the spread after trim split by source, one group of instances at a time (doc/records/split.md and the mismatch note, section 7) |
-| `make lock` | the typical part near mu = 2/3, 40 periods at three temperatures 0.1 C apart |
+| `make lock` | the typical part near mu = 2/3, runs of 40 periods on a 0.02 C grid until two neighbours straddle it |
 
 `make plots` draws the datasheet's curves (doc/plots/) from the transfer and VREF records,
 with matplotlib. The datasheet is doc/datasheet.md.
@@ -227,8 +231,8 @@ The files are laid out as the next table shows.
 | flow/ | settings, constraints and script of the stock OpenROAD flow of pantherm_ctrl |
 | benches/ | ngspice decks and the command benches (reading, trim, loop, model, spread, lock, transfer) |
 | pantherm/ | trim procedure, period measurement, fitted constants, block runs and model arithmetic, noise and record helpers (Python) |
-| tools/ | generator of pantherm/constants.py, the conversion command, the record writers and the plot scripts |
-| layout/ | KLayout script of the ramp_pair layout and its generated picture |
+| tools/ | generator of pantherm/constants.py, the conversion command, the record writers, the plot scripts, the area table and the Magic script of the LEF abstracts |
+| layout/ | KLayout script of the ramp_pair layout, its generated picture and the generator of the floorplan picture |
 | signoff/ | configurations, the locked limits and the pending list |
 | records/ | configuration of the records made outside CI |
 | doc/ | datasheet and its plots, design review findings, design failures, mismatch and charge-current notes, and the records |
