@@ -8,20 +8,20 @@
 from pantherm.trim import Correction, Design
 
 DESIGN = Design(
-    mu_target   = 0.7055997,
-    step        = 0.0012841,
-    delay_share = 0.0393086,
-    slope_c     = 428.6943,
-    offset_c    = -275.8559,
+    mu_target   = 0.7058887,
+    step        = 0.0012840,
+    delay_share = 0.0403591,
+    slope_c     = 429.5799,
+    offset_c    = -276.6121,
 )
 
-# worst error of the reading line over -40 to 125 C: 0.403 C
+# worst error of the reading line over -40 to 125 C: 0.411 C
 
 CORRECTION = Correction(
-    c0 = -288.1500,
-    c1 = 462.7693,
-    c2 = -22.7835,
+    c0 = -289.2801,
+    c1 = 464.6541,
+    c2 = -23.4369,
 )
 
-# worst error of the corrected law over -40 to 125 C: 0.042 C
+# worst error of the corrected law over -40 to 125 C: 0.041 C
 # fitted at -40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115, 125 C

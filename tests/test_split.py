@@ -224,5 +224,6 @@ def test_groups_select_their_instances():
         counts[group] = total
     assert counts["q12"] == 144 and counts["q3"] == 16
     assert counts["pmos"] == 4 and counts["nmos"] == 4 and counts["copies"] == 16
-    assert counts["rppd"] == 3 + 32 + 32
+    # the long bottom segments of the strings are drawn as 4 and 8 stripes
+    assert counts["rppd"] == 3 + (31 + 4) + (31 + 8)
     assert counts["all"] > sum(counts[group] for group in counts if group != "all")
