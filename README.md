@@ -87,11 +87,11 @@ ramp capacitors (LVS) and the comparator's O2 hold drawn on the wrong node, in s
 and layout (pd_current). The specification asks that one circuit fault move a figure of
 the model. The swapped top-level trim pins do so, but are judged on the transistors, and
 `signoff/pending` (fault_moving_model_figure) gives the reason. At the typical corner and
-27 C, with ramp_pair extracted, the period ratio is 0.70560 (`make constants`). The
-reading line is T = 428.69·mu - 275.86 C, with a worst error of 0.40 C over -40 to 125 C
+27 C, with ramp_pair extracted, the period ratio is 0.70589 (`make constants`). The
+reading line is T = 429.58·mu - 276.61 C, with a worst error of 0.41 C over -40 to 125 C
 on the typical part, and the corrected law of the host (section 2) brings that to
-0.042 C. Both come from the refit at 13 temperatures on commit a088659, whose design the
-CI run above holds. The list of rows not yet met is `signoff/pending`.
+0.041 C. Both come from the refit at 13 temperatures on commit 58acf51, after the
+comparator loads became series pairs in common centroid. The list of rows not yet met is `signoff/pending`.
 
 The supply figures of the macro are gathered in the next table. The transistor figures
 come from the CI run above, and the logic figures are estimates from the flow's power

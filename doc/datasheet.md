@@ -16,7 +16,7 @@ over each period. Both converters share the charge current and the capacitor siz
 the period ratio is mu = Tp/Tr, close to VPTAT/VREF. The conversion logic counts VREF
 periods while 8192 PTAT periods pass, so the code is 8192·mu, and the reading is
 
-    T = 428.69·code/8192 - 275.86 C
+    T = 429.58·code/8192 - 276.61 C
 
 with both constants fixed at design for every part. The comparator delay does not cancel
 in mu. It is part of the constants, which were fitted on the typical part with the
@@ -167,7 +167,8 @@ table. They come from one period run at each temperature (typical corner, schema
 ramp_pair extracted, record "Oscillator periods and conversion time", `make periods`,
 commit c860312). The code is 8192·mu before rounding. The reading follows the minimax
 line, so the typical part itself reads a few tenths of a degree off. The corrected reading
-follows the law of section 5.1, and both readings use the constants of commit a088659.
+follows the law of section 5.1, and both readings use the constants of commit a088659, made before the comparator loads became
+series pairs and the constants were refit (section 10).
 
 | Temperature (C) | Tp (ns) | Tr (ns) | mu       | Code   | Reading (C) | Corrected (C) |
 |-----------------|---------|---------|----------|--------|-------------|---------------|
@@ -208,14 +209,14 @@ about ±0.40 C on the typical part. A host that can afford a multiply reads inst
 
 whose constants are a minimax fit of their own, so they are not the line's A and B with a
 squared term added. Both laws were fitted by `make constants` (tools/fit_constants.py,
-commit a088659) on the typical part, bandgap and trim schematic, ramp_pair extracted, at
+commit 58acf51) on the typical part, bandgap and trim schematic, ramp_pair extracted, at
 -40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115 and 125 C, with the constants and worst
 errors of the next table. The points of both fits are in doc/records/reading_laws.csv.
 
 | Law       | Constants                                        | Worst error, -40 to 125 C |
 |-----------|--------------------------------------------------|---------------------------|
-| Line      | A = 428.6943, B = -275.8559                      | 0.403 C                   |
-| Corrected | c0 = -288.1500, c1 = 462.7693, c2 = -22.7835     | 0.042 C                   |
+| Line      | A = 429.5799, B = -276.6121                      | 0.411 C                   |
+| Corrected | c0 = -289.2801, c1 = 464.6541, c2 = -23.4369     | 0.041 C                   |
 
 ![Error of both laws on the typical part against temperature, schematic with ramp_pair extracted](plots/reading_laws.png)
 
@@ -395,13 +396,13 @@ bandgap and trim as schematics and ramp_pair extracted.
 
 | Constant       | Value     | Meaning                                   |
 |----------------|-----------|-------------------------------------------|
-| mu_target      | 0.7055997 | mu of the typical part at 27 C, code 16   |
-| step s         | 0.0012841 | VPTAT/VREF ratio of adjacent codes, less one |
-| delay_share d  | 0.0393086 | comparator delay as a share of VREF       |
-| A              | 428.6943  | slope of the reading law, C               |
-| B              | -275.8559 | offset of the reading law, C              |
+| mu_target      | 0.7058887 | mu of the typical part at 27 C, code 16   |
+| step s         | 0.0012840 | VPTAT/VREF ratio of adjacent codes, less one |
+| delay_share d  | 0.0403591 | comparator delay as a share of VREF       |
+| A              | 429.5799  | slope of the reading law, C               |
+| B              | -276.6121 | offset of the reading law, C              |
 
-These are the constants of commit a088659 (`make constants`, 15 period runs), which CI
+These are the constants of commit 58acf51 (`make constants`, 15 period runs), which CI
 checks against a new fit. By design, codes 0 to 31 move the reading by about -5.8 to
 +5.6 C from code 16. The reading line is a minimax line over -40 to 125 C on the typical
 part, whose worst error is 0.40 C, so a trimmed part may read up to about that much off at
