@@ -410,15 +410,51 @@ part, whose worst error is 0.40 C, so a trimmed part may read up to about that m
 
 ## 11 Layout
 
-ramp_pair, the two converters with their matched ramp capacitors and charge mirrors, is
-drawn by script from the PDK's parameterised cells. It measures 694 by 122 um and has no
-DRC error and an LVS match of its 220 devices (`signoff run signoff/ramp_pair.toml`). The four ramp capacitors
-form a common-centroid quad with dummies, the charge copies are interdigitated, and the
-two comparators are mirrored copies, each with the small PMOS that holds its O2 node at
-VDDA while the converter is stopped. Only ramp_pair is drawn. Bandgap and trim are
-simulated as schematics.
+The three analog blocks are drawn by short scripts from the PDK's parameterised cells
+(layout/ramp_pair.py, layout/bandgap.py, layout/trim.py). Each has its own sign-off
+configuration with DRC, LVS, extraction, a LEF abstract written by Magic and one row on the
+block alone (signoff/ramp_pair.toml, signoff/bandgap.toml, signoff/trim.toml). The
+macro's benches simulate ramp_pair from its extraction, while bandgap and trim are still
+simulated as schematics in the macro (section 12). The next table gives the size of each
+block from its GDS bounding box (`make area`), and of pantherm_ctrl from the flow's die.
+
+| Block | Width (um) | Height (um) | Area (um²) | Source |
+|---|---:|---:|---:|---|
+| ramp_pair | 694.0 | 121.8 | 84,543 | drawn |
+| bandgap | 589.3 | 127.8 | 75,297 | drawn |
+| trim | 515.9 | 79.0 | 40,766 | drawn |
+| pantherm_ctrl | 151.1 | 151.1 | 22,828 | flow, 6,044 um² of cells at 46 % utilisation |
+| sum | | | 223,434 | |
+
+ramp_pair holds the two converters. Its four ramp capacitors form a common-centroid quad
+with dummies, the charge copies are interdigitated, and the two comparators are mirrored
+copies, each with the small PMOS that holds its O2 node at VDDA while the converter is
+stopped. In each comparator the four loads are series pairs of half-length devices at
+full width, placed in one common centroid.
+
+In the bandgap, Q1 (16 units) and Q2 (128) form a 12 by 12 common-centroid array in the
+order of the netlist, inside a ring of 52 dummy npn13G2 units, and Q3 (4 by 4) has a ring
+of 20 dummies of its own. Every dummy has all its terminals on VSS. The PMOS mirror (XMP1
+as eight fingers with XMP2 at the centre) and its cascodes, and the NMOS pair (XMN1 as
+eight fingers with XMN2 at the centre) and its cascodes, are interdigitated with a dummy at
+each end. R1, RB and RN are rppd stripes in series with a dummy stripe at each end.
+
+In trim, the four VREF and four VPTAT PTAT copies lie in one PMOS row in the order ABBA
+ABBA, with their cascodes in the same order and a dummy at each end. Each string's 31 steps
+lie side by side in one row, each node running straight down to its pass gate of the tap
+tree, and the long bottom segments are straight stripes, four for VREF and eight for
+VPTAT. Every row of steps and stripes has a dummy at each end.
+
+The floorplan below places the blocks side by side as drawn, with pantherm_ctrl as an
+outline. No top-level routing is drawn.
+
+![Floorplan of the blocks side by side, made by layout/floorplan_png.py](../layout/floorplan.png)
 
 ![ramp_pair layout](../layout/ramp_pair.png)
+
+![bandgap layout](../layout/bandgap.png)
+
+![trim layout](../layout/trim.png)
 
 ## 12 Rows not met
 
@@ -432,4 +468,5 @@ The following rows and items are not met, each with its reason.
 | reading_error_corrected (project) | unmet at one point | the corrected law reads the nominal part at ss_cold and 125 C 0.73 C low against ±0.5 C (CI fad61fd, schematic with ramp_pair extracted), while every other point is within the row. The bipolar corner raises VBE3 by 8.7 mV at 27 C in proportion to absolute temperature, which a gain trim at one temperature leaves as a slope error. A VREF tap share of -1 in place of 0.6 meets the row at that point (-0.12 C, reading bench at ss_cold), but doubles the sigma of trimmed parts at 125 C, so the share stays (three attempts, failure 2.7) |
 | accuracy of trimmed parts (goal of the plan) | unmet at three of twelve bands | section 4.1, where the line reaches +1.52 C at tt and +1.74 C at ff_hot, and the corrected law -1.82 C at ss_cold, all at 125 C and set by the corner's mean |
 | circuit fault that moves a model figure | not judged as written | top_trim_pins_swapped is caught by trim_step_min on the transistors. Aimed at model_agreement, its rerun of the model bench at nine points on the one core that the fault phase gives each of five faults would take about 45 minutes, an estimate from the model bench's point times in CI fad61fd |
+| bandgap and trim in the macro | open | both blocks are drawn and pass their own sign-off, but the macro's rows still run on their schematics. The start-up and wake-up benches read the start-up devices by instance name, which the extraction does not keep, and the constants and the records must be refit and rerun on the extracted macro |
 | ramp_pair layout | open | the cross-coupled comparator loads are single devices, not in common centroid, and the lock record found no lock, but its nearest run was 0.08 C from mu = 2/3, so a narrower lock range is not excluded |
