@@ -207,6 +207,16 @@ fix, block by block.
    a single insertion at one temperature cannot set), or a ΔVBE accurate enough that the tap
    can follow VBE instead of the area error of Q1 and Q2.
 
+   After the comparator loads became series pairs of full-width halves (failure 6.14) and
+   the constants were refit (commit 58acf51), the reading bench meets the row at all nine
+   points (signoff sim of the reading bench at every corner, commit fe48e0c, schematic with
+   ramp_pair extracted): -0.04 to +0.35 C at tt and ff_hot, and -0.39 C at ss_cold and
+   125 C. The slow corner's period ratio now falls 0.13 % short of the typical one at 125 C
+   (0.15 % before), and its nominal part trims to code 22, whose rounding reads +0.10 C at
+   27 C where code 21 read -0.10 C. About 0.13 C of the margin at 125 C is therefore the
+   rounding of the trim code, and the VBE shift of the bipolar corner remains the largest
+   term.
+
 3 Logic
 =======
 

@@ -108,7 +108,7 @@ then corrected. ramp_pair ended SIGNOFF PASS.
 | trim_step_min (project) | ≥ 0.15 % | 0.1664 % | ss_cold | schematic, ramp_pair extracted | CI fad61fd | met |
 | trim_step_max (project) | ≤ 0.185 % | 0.1670 % | tt | schematic, ramp_pair extracted | CI fad61fd | met |
 | mu_max (project) | ≤ 0.97 | 0.9560 (0.9512 at tt, 0.9442 at ss_cold) | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI fad61fd | met |
-| reading_error_corrected (project) | ±0.5 C | -0.73 C (the other eight points from -0.10 to +0.25 C) | ss_cold, 125 C | schematic, ramp_pair extracted | CI fad61fd | unmet |
+| reading_error_corrected (project) | ±0.5 C | -0.39 C (the other eight points from -0.04 to +0.35 C) | ss_cold, 125 C | schematic, ramp_pair extracted | signoff sim of the reading bench, commit fe48e0c | met (-0.73 C in CI fad61fd, before the comparator loads changed) |
 | core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) |  | schematic | CI fad61fd | met |
 | core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI fad61fd | met |
 | comparator_hysteresis (project) | ≤ 1 mV | 0.133 mV, worst of 50 mismatch samples | tt | schematic | CI fad61fd | met |
@@ -465,7 +465,6 @@ The following rows and items are not met, each with its reason.
 | untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.16 to +3.15 C at tt (CI fad61fd) exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
 | CI time | over the aim | CI took 73.9 minutes (CI fad61fd) against the 30 minute aim. The rows are bound by their total work (about 495 run-minutes, of which the trim bench takes 163, whole 109, model 98 and reading 64), and a comparator flip still takes about 280 time points, because every larger step tried ends in a NaN iterate of the PSP103 models |
 | frame mean current | over the plan | 31.0 to 31.8 uA computed over a 33 ms frame (section 7) against the 30 uA that the plan for power-down set, almost all of it the conversion itself |
-| reading_error_corrected (project) | unmet at one point | the corrected law reads the nominal part at ss_cold and 125 C 0.73 C low against ±0.5 C (CI fad61fd, schematic with ramp_pair extracted), while every other point is within the row. The bipolar corner raises VBE3 by 8.7 mV at 27 C in proportion to absolute temperature, which a gain trim at one temperature leaves as a slope error. A VREF tap share of -1 in place of 0.6 meets the row at that point (-0.12 C, reading bench at ss_cold), but doubles the sigma of trimmed parts at 125 C, so the share stays (three attempts, failure 2.7) |
 | accuracy of trimmed parts (goal of the plan) | unmet at three of twelve bands | section 4.1, where the line reaches +1.52 C at tt and +1.74 C at ff_hot, and the corrected law -1.82 C at ss_cold, all at 125 C and set by the corner's mean |
 | circuit fault that moves a model figure | not judged as written | top_trim_pins_swapped is caught by trim_step_min on the transistors. Aimed at model_agreement, its rerun of the model bench at nine points on the one core that the fault phase gives each of five faults would take about 45 minutes, an estimate from the model bench's point times in CI fad61fd |
 | bandgap and trim in the macro | open | both blocks are drawn and pass their own sign-off, but the macro's rows still run on their schematics. The start-up and wake-up benches read the start-up devices by instance name, which the extraction does not keep, and the constants and the records must be refit and rerun on the extracted macro |
