@@ -250,6 +250,8 @@ split: extract
 lock: rtl layout
 	$(call record,lock,Oscillator lock near mu of 2/3,\
 	  $(SIGNOFF) sim -j 1 $(RECORDS) lock --corner tt)
+	@{ echo; echo "## Runs"; echo; echo '```'; cat build/records/lock/spec/lock/tt/command.log; echo '```'; \
+	 } >> doc/records/lock.md
 
 # the model's reading from -40 to 125 C after one trim, at tt, ss_cold and ff_hot
 TRANSFER := $(SIGNOFF) sim -j 3 $(RECORDS) transfer --corner tt,ss_cold,ff_hot --samples 0 --out build/records/transfer

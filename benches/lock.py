@@ -86,7 +86,15 @@ def main():
     print(f"slope_runs = {len(near)}")
     print(f"slope_ppm_per_c = {slope * 1e6:.2f}")
     print(f"law_ppm_per_c = {1e6 / DESIGN.slope_c:.2f}")
-    print(f"locked = {int(locked(near, [results[t] for t in near], DESIGN.slope_c))}")
+    held = locked(near, [results[t] for t in near], DESIGN.slope_c)
+    print(f"locked = {int(held)}")
+
+    # plain statement for the record
+    verdict = "lock" if held else "do not lock"
+    print(f"The oscillators {verdict}. mu crosses 2/3 between {low:.2f} and {high:.2f} C "
+          f"({mu_low:.7f} and {mu_high:.7f}) and rises over the {len(near)} grid runs there by "
+          f"{slope * 1e6:.0f} ppm/C, against {1e6 / DESIGN.slope_c:.0f} ppm/C of the reading law. "
+          f"A lock range narrower than the {STEP_C} C step, between these two runs, is not excluded.")
     return 0
 
 

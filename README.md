@@ -138,8 +138,9 @@ time is over its 30-minute aim, and the analysis stands in `signoff/pending`
 
 The records made outside CI are in doc/records (section 2). The crossings record was
 made on the power-down design (commit 69aa6eb) and the period record on commit c860312.
-The noise, VREF and lock records were made before power-down was added (on and before
-commit 3a0f739), whose constants differ from the present ones by 2e-4 in mu, about 0.1 C.
+The noise and VREF records were made before power-down was added (on and before commit
+3a0f739), whose constants differ from the present ones by 2e-4 in mu, about 0.1 C. The
+lock record was made on the comparator loads in common centroid.
 The transfer record was made on the design of commit c860312 with the present
 constants. On the model the worst error after one trim at 27 C from -40 to 125 C is
 +0.58 C at tt and ss_cold and +0.68 C at ff_hot by the line, and +0.21 C at tt,
@@ -148,8 +149,9 @@ reading noise is estimated from .noise at 0.014 to 0.023 C rms a conversion at t
 (`make noise`, schematic). After one trim at 27 C the 3 sigma bands of the spread record
 (commit 2fda033, 16 mismatch samples at tt and 8 each at ss_cold and ff_hot, schematic
 with ramp_pair extracted) lie within -1.82 to +1.74 C at -40 and 125 C with either law,
-and the datasheet, section 4.1, gives each corner. The lock record found no lock of the
-two oscillators within 0.08 C of mu = 2/3.
+and the datasheet, section 4.1, gives each corner. The lock record steps on a 0.02 C grid
+and finds no lock of the two oscillators, since mu crosses 2/3 between 10.00 and 10.02 C
+at 84% of the reading law's slope.
 
 ## 2 Use
 

@@ -10,12 +10,40 @@ Exit status: 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1 where mu stands still over three temperatures 0.1 C apart near mu = 2/3 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
+| 1 where mu across the two runs 0.02 C apart that straddle mu = 2/3, with their grid neighbours, rises by less than half of the reading law | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
 
 ## Printed figures
 
 ```
-lock tt: temp_c=10.76, mu_0=0.66596, mu_1=0.66621, mu_2=0.66647, slope_ppm_per_c=2555.8, law_ppm_per_c=2324.8, locked=0
+lock tt: runs=4, temp_0_c=9.94, mu_0=0.66655, temp_1_c=10, mu_1=0.66664, temp_2_c=10.02, mu_2=0.66667, temp_3_c=10.04, mu_3=0.66671, below_c=10, above_c=10.02, mu_below=0.66664, mu_above=0.66667, nearest_gap_ppm=4.4, slope_runs=3, slope_ppm_per_c=1958.1, law_ppm_per_c=2332.7, locked=0
 row oscillator_lock, met on the schematic: 0 (at most 0) at tt
 Not a sign-off. Schematic of bandgap, trim; runs in build/records/lock/spec
+```
+
+## Runs
+
+```
+run at 9.94 C, mu 0.6665495
+run at 10.04 C, mu 0.6667139
+run at 10.02 C, mu 0.6666711
+run at 10.00 C, mu 0.6666356
+runs = 4
+temp_0_c = 9.94
+mu_0 = 0.6665495
+temp_1_c = 10.00
+mu_1 = 0.6666356
+temp_2_c = 10.02
+mu_2 = 0.6666711
+temp_3_c = 10.04
+mu_3 = 0.6667139
+below_c = 10.00
+above_c = 10.02
+mu_below = 0.6666356
+mu_above = 0.6666711
+nearest_gap_ppm = 4.40
+slope_runs = 3
+slope_ppm_per_c = 1958.09
+law_ppm_per_c = 2332.66
+locked = 0
+The oscillators do not lock. mu crosses 2/3 between 10.00 and 10.02 C (0.6666356 and 0.6666711) and rises over the 3 grid runs there by 1958 ppm/C, against 2333 ppm/C of the reading law. A lock range narrower than the 0.02 C step, between these two runs, is not excluded.
 ```
