@@ -170,12 +170,15 @@ The test command, which CI runs after building the logic:
 
     make test
 
-`make test` draws and extracts ramp_pair, runs pytest (the trim procedure, the period
+`make test` draws and extracts ramp_pair, bandgap and trim, writes their LEF abstracts, runs pytest (the trim procedure, the period
 measurement, the fits, the model arithmetic, the flow's figures, the bench arithmetic, the
 power-down benches' arithmetic, the Icarus testbench of pantherm_ctrl and its d_cosim
 build), prints `signoff/pending` and then runs `signoff run signoff/pantherm.toml`. Beside
 it run `signoff run signoff/ramp_pair.toml`, which judges the drawn ramp_pair on its own
-(DRC, LVS, extraction, its period-ratio row and its power-down current), and, at the
+(DRC, LVS, extraction, LEF, its period-ratio row and its power-down current), then
+signoff/bandgap.toml (the drawn bandgap on its extraction with npn13G2 self-heating off,
+its VREF row at code 16 and a planted dummy unit tied into Q1) and signoff/trim.toml (the
+drawn trim with its smallest and largest VPTAT step), and, at the
 lowest priority, a refit of the reading and trim constants, which fails when
 pantherm/constants.py differs from it. The results of both are printed once the first
 sign-off ends. The first sign-off also runs the model bench (block runs, one transistor
@@ -184,10 +187,12 @@ temperature), the power-down current and wake-up benches of the whole macro, the
 bench around the model (`make logic-bench`), the reset test (`make reset-test`) and the
 stock OpenROAD flow of pantherm_ctrl at the slow and fast corners with its power
 estimates (`make flow`, about 5 minutes on two threads, which writes only under build/).
-`make layout` draws it into build/gds/ramp_pair.gds with KLayout, and `make layout-png`
-remakes the committed picture layout/ramp_pair.png. `make lef` writes a LEF abstract of
-each drawn block into build/lef/ with Magic, which signoff/ramp_pair.toml checks against
-the layout. `make area` prints the bounding box of each drawn block and of pantherm_ctrl's
+`make layout` draws the three blocks into build/gds/ with KLayout, and `make layout-png`
+remakes the committed pictures layout/ramp_pair.png, layout/bandgap.png and
+layout/trim.png. The macro's benches simulate ramp_pair as extracted and bandgap and trim
+as schematics (`signoff/pending`, drawn_blocks_in_macro). `make lef` writes a LEF abstract
+of each drawn block into build/lef/ with Magic, which each block's configuration checks
+against the layout. `make area` prints the bounding box of each drawn block and of pantherm_ctrl's
 die from the flow in build/flow, with their sum, and `make floorplan` remakes the committed
 picture layout/floorplan.png of the same blocks side by side. `.ci/run` installs what is
 missing and runs it from a clean build.
