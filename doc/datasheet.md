@@ -468,4 +468,4 @@ The following rows and items are not met, each with its reason.
 | accuracy of trimmed parts (goal of the plan) | unmet at three of twelve bands | section 4.1, where the line reaches +1.52 C at tt and +1.74 C at ff_hot, and the corrected law -1.82 C at ss_cold, all at 125 C and set by the corner's mean |
 | circuit fault that moves a model figure | not judged as written | top_trim_pins_swapped is caught by trim_step_min on the transistors. Aimed at model_agreement, its rerun of the model bench at nine points on the one core that the fault phase gives each of five faults would take about 45 minutes, an estimate from the model bench's point times in CI fad61fd |
 | bandgap and trim in the macro | open | both blocks are drawn and pass their own sign-off, but the macro's rows still run on their schematics. The start-up and wake-up benches read the start-up devices by instance name, which the extraction does not keep, and the constants and the records must be refit and rerun on the extracted macro |
-| ramp_pair layout | open | the cross-coupled comparator loads are single devices, not in common centroid, and the lock record found no lock, but its nearest run was 0.08 C from mu = 2/3, so a narrower lock range is not excluded |
+| ramp_pair layout | open | the comparator loads are now in common centroid, and the lock record (commit 00174c9) finds no lock on a 0.02 C grid, mu crossing 2/3 between 10.00 and 10.02 C, but a lock range narrower than 0.02 C is not excluded |
