@@ -57,7 +57,7 @@ limit is the specification's, and the worst corner is given.
 | flow_route | flow | 0 violations | OpenROAD flow | 0 | met |
 | trim_step_min, trim_step_max (project) | trim_steps | 0.1664 to 0.1670% a code of VPTAT, through the macro pins | ramp_pair extracted | 0.15 to 0.185% | met |
 | mu_max (project) | osc | 0.9560 at ff_hot, 125 C, code 31 | ramp_pair extracted | ≤ 0.97 | met |
-| reading_error_corrected (project) | reading | -0.39 C at ss_cold, 125 C (the other eight points -0.04 to +0.35 C; signoff sim at commit fe48e0c, -0.73 C in CI fad61fd before the comparator loads changed) | ramp_pair extracted | ±0.5 C | met |
+| reading_error_corrected (project) | reading | -0.39 C at ss_cold, 125 C (the other eight points -0.04 to +0.35 C; CI fe4d193, -0.73 C in CI fad61fd before the comparator loads changed) | ramp_pair extracted | ±0.5 C | met |
 | core_phase_margin (project) | loop | 180 degrees (the loop gain stays below 1 at every frequency) | schematic | ≥ 45 degrees | met |
 | core_positive_gain (project) | loop | 0.504 at ss_cold | schematic | < 1 | met |
 | comparator_hysteresis (project) | comparator | 0.133 mV, worst of 50 mismatch samples at tt | schematic | ≤ 1 mV | met |
@@ -66,7 +66,7 @@ limit is the specification's, and the worst corner is given.
 | gain_error (ramp_pair) | ramp_pair | 2.60% at ss_cold (1.66% at tt, 0.41% at ff_hot) | extracted | 0 to 3.5% | met |
 | pd_current (ramp_pair) | ramp_pair_pd | 0.061 uA at ff_hot | extracted | ≤ 1 uA | met |
 | resolution (stretch) | model | 0.0513 C a count at 125 C, worst corner | model | ≤ 0.1 C | stretch, met |
-| untrimmed_spread (stretch) | trim | 3 sigma band -5.16 to +3.15 C at tt | ramp_pair extracted | ±5 C at 3 sigma | stretch, unmet |
+| untrimmed_spread (stretch) | trim | 3 sigma band -3.83 to +2.02 C at tt (CI fe4d193) | ramp_pair extracted | ±5 C at 3 sigma | stretch, met |
 
 The analog macro is powered down between conversions. pantherm_ctrl holds its internal pd
 net high in idle and after reset, lowers it with a start, waits 512 clk periods (25.6 us at

@@ -104,11 +104,11 @@ then corrected. ramp_pair ended SIGNOFF PASS.
 | flow_hold | ≥ 0 ns | +0.066 ns, 5% derate | fast | OpenROAD flow | CI fad61fd | met |
 | flow_route | 0 violations | 0 |  | OpenROAD flow | CI fad61fd | met |
 | resolution (stretch) | ≤ 0.1 C a count | 0.0513 C a count | 125 C | model | CI fad61fd | met |
-| untrimmed_spread (stretch) | ±5 C at 3 sigma | -5.16 to +3.15 C | tt | schematic, ramp_pair extracted | CI fad61fd | unmet |
+| untrimmed_spread (stretch) | ±5 C at 3 sigma | -3.83 to +2.02 C (-5.16 to +3.15 C in CI fad61fd) | tt | schematic, ramp_pair extracted | CI fe4d193 | met |
 | trim_step_min (project) | ≥ 0.15 % | 0.1664 % | ss_cold | schematic, ramp_pair extracted | CI fad61fd | met |
 | trim_step_max (project) | ≤ 0.185 % | 0.1670 % | tt | schematic, ramp_pair extracted | CI fad61fd | met |
 | mu_max (project) | ≤ 0.97 | 0.9560 (0.9512 at tt, 0.9442 at ss_cold) | ff_hot, 125 C, code 31 | schematic, ramp_pair extracted | CI fad61fd | met |
-| reading_error_corrected (project) | ±0.5 C | -0.39 C (the other eight points from -0.04 to +0.35 C) | ss_cold, 125 C | schematic, ramp_pair extracted | signoff sim of the reading bench, commit fe48e0c | met (-0.73 C in CI fad61fd, before the comparator loads changed) |
+| reading_error_corrected (project) | ±0.5 C | -0.39 C (the other eight points from -0.04 to +0.35 C) | ss_cold, 125 C | schematic, ramp_pair extracted | CI fe4d193 | met (-0.73 C in CI fad61fd, before the comparator loads changed) |
 | core_phase_margin (project) | ≥ 45 degrees | 180 degrees (loop gain below 1 at every frequency) |  | schematic | CI fad61fd | met |
 | core_positive_gain (project) | < 1 | 0.504 | ss_cold | schematic | CI fad61fd | met |
 | comparator_hysteresis (project) | ≤ 1 mV | 0.133 mV, worst of 50 mismatch samples | tt | schematic | CI fad61fd | met |
@@ -462,8 +462,7 @@ The following rows and items are not met, each with its reason.
 
 | Item | Status | Reason |
 |---|---|---|
-| untrimmed_spread (stretch) | unmet | the 3 sigma band of -5.16 to +3.15 C at tt (CI fad61fd) exceeds ±5 C, while the trim still brings every sample within ±0.3 C |
-| CI time | over the aim | CI took 73.9 minutes (CI fad61fd) against the 30 minute aim. The rows are bound by their total work (about 495 run-minutes, of which the trim bench takes 163, whole 109, model 98 and reading 64), and a comparator flip still takes about 280 time points, because every larger step tried ends in a NaN iterate of the PSP103 models |
+| CI time | over the aim | CI took 78.2 minutes (CI fe4d193) against the 30 minute aim. The rows are bound by their total work (about 530 run-minutes, of which the trim bench takes 173, whole 112, model 105 and reading 66), and a comparator flip still takes about 280 time points, because every larger step tried ends in a NaN iterate of the PSP103 models |
 | frame mean current | over the plan | 31.0 to 31.8 uA computed over a 33 ms frame (section 7) against the 30 uA that the plan for power-down set, almost all of it the conversion itself |
 | accuracy of trimmed parts (goal of the plan) | unmet at three of twelve bands | section 4.1, where the line reaches +1.52 C at tt and +1.74 C at ff_hot, and the corrected law -1.82 C at ss_cold, all at 125 C and set by the corner's mean |
 | circuit fault that moves a model figure | not judged as written | top_trim_pins_swapped is caught by trim_step_min on the transistors. Aimed at model_agreement, its rerun of the model bench at nine points on the one core that the fault phase gives each of five faults would take about 45 minutes, an estimate from the model bench's point times in CI fad61fd |
