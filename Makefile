@@ -149,9 +149,9 @@ build/lef/%.lef: build/gds/%.gds tools/lef.tcl
 
 # committed pictures for the datasheet, remade by hand after a layout change
 layout-png: $(DRAWN:%=build/gds/%.gds)
-	$(call klayout_run,layout/ramp_pair_png.py)
-	$(call klayout_run,layout/bandgap_png.py)
-	$(call klayout_run,layout/trim_png.py)
+	$(call klayout_run,layout/block_png.py -rd cell=ramp_pair)
+	$(call klayout_run,layout/block_png.py -rd cell=bandgap)
+	$(call klayout_run,layout/block_png.py -rd cell=trim)
 
 # block sizes and their sum, with pantherm_ctrl from the flow in build/flow
 area: $(DRAWN:%=build/gds/%.gds)
