@@ -416,7 +416,8 @@ configuration with DRC, LVS, extraction, a LEF abstract written by Magic and one
 block alone (signoff/ramp_pair.toml, signoff/bandgap.toml, signoff/trim.toml). The
 macro's benches simulate ramp_pair from its extraction, while bandgap and trim are still
 simulated as schematics in the macro (section 12). The next table gives the size of each
-block from its GDS bounding box (`make area`), and of pantherm_ctrl from the flow's die.
+block from the bounding box of its drawn layout (`make area` on the GDS of commit fe4d193),
+and of pantherm_ctrl from the die of the stock flow on the same RTL.
 
 | Block | Width (um) | Height (um) | Area (um²) | Source |
 |---|---:|---:|---:|---|
@@ -430,7 +431,11 @@ ramp_pair holds the two converters. Its four ramp capacitors form a common-centr
 with dummies, the charge copies are interdigitated, and the two comparators are mirrored
 copies, each with the small PMOS that holds its O2 node at VDDA while the converter is
 stopped. In each comparator the four loads are series pairs of half-length devices at
-full width, placed in one common centroid.
+full width, placed in one common centroid. The record "Oscillator lock near mu of 2/3"
+(`make lock`, tt, schematic with ramp_pair extracted, commit 00174c9) steps the
+temperature by 0.02 C across mu = 2/3 and finds no lock: mu crosses 2/3 between 10.00 and
+10.02 C and rises there at 1958 ppm/C against 2333 ppm/C of the reading law. A lock range
+narrower than that step is not excluded.
 
 In the bandgap, Q1 (16 units) and Q2 (128) form a 12 by 12 common-centroid array in the
 order of the netlist, inside a ring of 52 dummy npn13G2 units, and Q3 (4 by 4) has a ring
@@ -467,4 +472,3 @@ The following rows and items are not met, each with its reason.
 | accuracy of trimmed parts (goal of the plan) | unmet at three of twelve bands | section 4.1, where the line reaches +1.52 C at tt and +1.74 C at ff_hot, and the corrected law -1.82 C at ss_cold, all at 125 C and set by the corner's mean |
 | circuit fault that moves a model figure | not judged as written | top_trim_pins_swapped is caught by trim_step_min on the transistors. Aimed at model_agreement, its rerun of the model bench at nine points on the one core that the fault phase gives each of five faults would take about 45 minutes, an estimate from the model bench's point times in CI fad61fd |
 | bandgap and trim in the macro | open | both blocks are drawn and pass their own sign-off, but the macro's rows still run on their schematics. The start-up and wake-up benches read the start-up devices by instance name, which the extraction does not keep, and the constants and the records must be refit and rerun on the extracted macro |
-| ramp_pair layout | open | the comparator loads are now in common centroid, and the lock record (commit 00174c9) finds no lock on a 0.02 C grid, mu crossing 2/3 between 10.00 and 10.02 C, but a lock range narrower than 0.02 C is not excluded |
