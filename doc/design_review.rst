@@ -288,8 +288,9 @@ bandgap answer.
      - A quarter-copy sense holds the injectors on until the core runs near its final
        current, a second injector pulls VBPC down, and XMSI is 2 um wide. The current in
        operation is unchanged (110.68 against 110.66 uA with run high at tt).
-     - startup and wake_time at every corner and crossing (make crossings), and the
-       planted fault startup_disconnected, which now opens both injectors.
+     - startup and wake_time at every corner and at the four crossings of make crossings
+       (passives and bipolars opposite to the MOS corner), and the planted fault
+       startup_disconnected, which now opens both injectors.
    * - W2
      - The kit's npn13G2 subcircuit defaults to selft=1 and Magic's extraction writes no
        selft, so every extracted unit of Q1, Q2, Q3 and the dummy rings would simulate with

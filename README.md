@@ -74,7 +74,8 @@ net high in idle and after reset, lowers it with a start, waits 512 clk periods 
 done. The macro then draws under 0.07 uA from VDDA and VDDD at every corner (pd_current),
 and its bandgap settles within 11.7 us of pd falling (wake_time), both from the CI run
 above on the schematic with ramp_pair extracted. The start-up and wake-up stay within
-11.7 us at every corner and at the crossings of the ranges (`make crossings`, same netlists).
+11.7 us at every corner and at the four crossings of the crossings record, whose passives
+and bipolars sit opposite to the MOS corner (`make crossings`, same netlists).
 
 The drawn ramp_pair is 694 by 122 um (layout/ramp_pair.png), with zero DRC errors and an
 LVS match of its 220 devices. Seven planted faults were each caught in the run above. In
