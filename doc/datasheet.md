@@ -123,11 +123,11 @@ nodes) start at mid-rail and are read after they have been pulled to their rails
 node left floating would show as crossbar current. wake_time runs from pd falling, with
 the macro powered down before it, to VREF within 1% of its final value. At the four
 crossings of the ranges in the record "Shortest benches at the crossings of the ranges"
-(`make crossings`, power-down design, commit 69aa6eb), whose passives and bipolars sit
-opposite to the MOS corner, the start-up takes 9.7 to 11.7 us, the wake-up 9.8 to 11.0 us
-and the power-down current is at most 0.055 uA. The start-up overshoots at the typical
-and cold corners, with VREF reaching about 1.3 V before it settles, while run is still
-low.
+(`make crossings`, power-down design, commit 69aa6eb, schematic with ramp_pair extracted),
+whose passives and bipolars sit opposite to the MOS corner, the start-up takes 9.7 to
+11.7 us, the wake-up 9.8 to 11.0 us and the power-down current is at most 0.055 uA. The
+start-up overshoots at the typical and cold corners, with VREF reaching about 1.3 V before
+it settles, while run is still low.
 
 The design resolution is A/8192 = 0.0525 C a count, from the constants of section 10. The
 resolution row measures 0.0513 C a count on the model between 124 and 126 C.
@@ -329,13 +329,14 @@ commit c860312) the times are as follows.
 | 27              | 989.91  | 1402.93 | 8.147           | 101.0          |
 | 125             | 1005.45 | 1074.19 | 8.273           | 100.7          |
 
-Tp changes little with temperature because VPTAT and the charge current are both PTAT.
-The bandgap is awake within 11.7 us at every corner (wake_time row) and at the four
-crossings of the crossings record, so the wait of 25.6 us leaves at least 13.9 us to spare
-there. The conversion time at the other corners was not measured. The crossings record
-("Shortest benches at the crossings of the ranges", `make crossings`, schematic with
-ramp_pair extracted) gives Tp at code 0 between 768 and 1156 ns at its four corners,
-which would make a conversion at code 0 last between 6.3 and 9.5 ms, plus the wait.
+Tp changes little with temperature because VPTAT and the charge current are both PTAT. The
+bandgap is awake within 11.7 us at every corner (wake_time row, CI fad61fd) and at the
+four crossings of the crossings record (section 4), both on the schematic with ramp_pair
+extracted, so the wait of 25.6 us leaves at least 13.9 us to spare there. The conversion
+time at the other corners was not measured. The crossings record ("Shortest benches at the
+crossings of the ranges", `make crossings`, schematic with ramp_pair extracted) gives Tp
+at code 0 between 768 and 1156 ns at its four corners, which would make a conversion at
+code 0 last between 6.3 and 9.5 ms, plus the wait.
 
 ## 9 Reading noise (estimate)
 
