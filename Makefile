@@ -23,7 +23,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl rtl-test logic-bench reset-test flow model-convert layout extract lef layout-png area floorplan test \
+.PHONY: all rtl rtl-test logic-bench reset-test flow model-convert layout extract lef layout-png ties area floorplan test \
         constants-check pytest signoff convert constants crossings spread split lock transfer periods \
         noise vref plots clean
 
@@ -153,6 +153,12 @@ layout-png: $(DRAWN:%=build/gds/%.gds)
 	$(call klayout_run,layout/block_png.py -rd cell=bandgap)
 	$(call klayout_run,layout/block_png.py -rd cell=trim)
 
+# every part of N+ Activ within LU.b's 20 um of a substrate tie, which the
+# kit's deck passes for a whole shape once any part of it is in reach; part
+# of make test
+ties: $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) tools/substrate_ties.py $^
+
 # block sizes and their sum, with pantherm_ctrl from the flow in build/flow
 area: $(DRAWN:%=build/gds/%.gds)
 	$(PYTHON) tools/area.py $^ --flow build/flow
@@ -174,6 +180,7 @@ floorplan: $(DRAWN:%=build/gds/%.gds)
 # are printed once the macro's sign-off ends.
 test: rtl layout extract lef
 	$(PYTHON) -m pytest -q
+	$(PYTHON) tools/substrate_ties.py $(DRAWN:%=build/gds/%.gds)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@nice -n 19 $(PYTHON) tools/fit_constants.py --check --jobs 3 > build/constants-check.log 2>&1 & check=$$!; \

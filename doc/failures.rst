@@ -681,3 +681,12 @@ fix, block by block.
    Magic's `port makeall` turned every label into a port, including the text-only names
    of the O2 probes, so the first LEF abstract had two pins that are no ports of the
    block. The LEF script takes the ports that Magic reads from the pin layers alone.
+
+6.16 NMOS pair diffusion beyond the reach of its substrate ties
+   The NMOS pair of the bandgap (XMN1 and XMN2, 40 um deep) had its tap ring as its only
+   substrate tie, so a band across the middle of its diffusion lay up to 21.3 um from a
+   tie, beyond the 20 um of LU.b in the kit's latch-up rules. The kit's KLayout deck did
+   not report it, because it passes an N+ Activ shape once any part of it is within reach.
+   Every NMOS group deeper than 20 um now has a tie strip between each two devices, and
+   tools/substrate_ties.py (`make ties`, part of `make test`) measures every part of N+
+   Activ: the bandgap's farthest part now lies 11.13 um from a tie.

@@ -26,6 +26,11 @@ RING_GAP   = 1.2     # device edge to ring
 DEVICE_GAP = 0.6
 GROUP_GAP  = 6.5     # wells of different nets 1.8 apart, beyond both rings
 TRACK0     = 2.0     # first track above the NMOS diffusion edge
+TIE_DEPTH  = 20.0    # NMOS diffusion deeper than this gets tie strips (below)
+TIE_W      = 0.30    # tie strip Activ: a 0.16 contact with 0.07 on each side
+TIE_GAP    = 0.82    # device to device with a strip: its pSD 0.1 beyond the
+                     # Activ and 0.22 short of the N+ Activ, which lies 0.06
+                     # inside each device's extent
 
 PCELL = {"nh": "nmosHV", "ph": "pmosHV"}
 
@@ -165,6 +170,25 @@ def ring(cell, x0, y0, x1, y1, pmos):
     return x_lo, y_lo, x_hi, y_hi
 
 
+def tie_strip(cell, x, y0, y1, ring_lo, ring_hi):
+    """Substrate tie between two NMOS devices, on Metal1 to the ring at both ends.
+
+    Where the diffusion is deeper than TIE_DEPTH, its middle would lie farther
+    from the ring than the 20 um that LU.b of the kit's design rules allows
+    between N+ Activ and a substrate tie. A strip between every two devices
+    puts each part of them within half a device length of a tie. Its Activ
+    stays 0.3 inside the thick-oxide box (y0 to y1), and its pSD and Metal1
+    run on to the ring.
+    """
+    half = TIE_W / 2
+    box(cell, "activ", x - half, y0, x + half, y1)
+    box(cell, "psd", x - half - 0.1, ring_lo, x + half + 0.1, ring_hi)
+    box(cell, "m1", x - half, ring_lo, x + half, ring_hi)
+    count = int((y1 - y0 - 0.16) // 0.36)
+    for k in range(count):
+        square(cell, "cont", x, y0 + (y1 - y0 - (count - 1) * 0.36) / 2 + k * 0.36, 0.08)
+
+
 # ------------------------------------------------------------------------------
 # One transistor with contacts facing the channel
 # ------------------------------------------------------------------------------
@@ -254,14 +278,18 @@ class Core:
         """groups: (tie net, [device names, or '~name' for a dummy tied to tie net])."""
         base = self.ptop if pmos else 0.0
         for tie, names in groups:
-            placed, start = [], x
+            placed, start, strips = [], x, []
+            specs = [self.devices[entry.lstrip("~")] for entry in names]
+            ties = not pmos and max(spec["w"] / spec["parts"] for spec in specs) > TIE_DEPTH
             for entry in names:
                 dummy = entry.startswith("~")
                 spec = self.devices[entry.lstrip("~")]
                 parts = spec["parts"]
                 dev = device(spec["kind"], round(spec["w"] / parts, 3), spec["l"])
                 if placed:
-                    x += DEVICE_GAP
+                    x += TIE_GAP if ties else DEVICE_GAP
+                    if ties:
+                        strips.append(x - TIE_GAP / 2)
                 origin = x - dev["left"]
                 trans = pya.DTrans(pya.DTrans.M0, origin, base) if pmos else pya.DTrans(origin, base)
                 self.cell.insert(pya.DCellInstArray(dev["cell"].cell_index(), trans))
@@ -272,11 +300,11 @@ class Core:
                     self.stub(net, origin + tx, y, pmos)
                 placed.append((dev, origin))
                 x = origin + dev["right"]
-            self.wells(placed, tie, pmos, base, start, x)
+            self.wells(placed, tie, pmos, base, start, x, strips)
             x += GROUP_GAP
         return x
 
-    def wells(self, placed, tie, pmos, base, x0, x1):
+    def wells(self, placed, tie, pmos, base, x0, x1, strips=()):
         cell = self.cell
         depth = max(-dev["bottom"] for dev, _ in placed) + 0.4
         sign = 1 if pmos else -1
@@ -289,6 +317,8 @@ class Core:
             box(cell, "psd", x0 - 0.2, lo + 0.55, x1 + 0.2, hi - 0.55)
         x_lo, y_lo, x_hi, y_hi = ring(cell, x0 - RING_GAP, lo, x1 + RING_GAP, hi, pmos)
         self.tie_ring(tie, x_lo, x_hi, (lo - RING / 2) if pmos else (hi + RING / 2), pmos)
+        for sx in strips:
+            tie_strip(cell, sx, lo + 0.6, hi - 0.6, lo, hi)
 
     def tie_ring(self, tie, x_lo, x_hi, ring_y, pmos):
         """Ring ties at both ends of the channel side."""
