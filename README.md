@@ -174,12 +174,14 @@ The test command, which CI runs after building the logic:
 `make test` draws and extracts ramp_pair, bandgap and trim, writes their LEF abstracts, runs pytest (the trim procedure, the period
 measurement, the fits, the model arithmetic, the flow's figures, the bench arithmetic, the
 power-down benches' arithmetic, the Icarus testbench of pantherm_ctrl and its d_cosim
-build), prints `signoff/pending` and then runs `signoff run signoff/pantherm.toml`. Beside
-it run `signoff run signoff/ramp_pair.toml`, which judges the drawn ramp_pair on its own
-(DRC, LVS, extraction, LEF, its period-ratio row and its power-down current), then
-signoff/bandgap.toml (the drawn bandgap on its extraction with npn13G2 self-heating off,
-its VREF row at code 16 and a planted dummy unit tied into Q1) and signoff/trim.toml (the
-drawn trim with its smallest and largest VPTAT step), and, at the
+build), checks that every part of N+ Activ of the three drawn blocks lies within the 20 um
+of LU.b of a substrate tie (`make ties`), prints `signoff/pending` and then runs
+`signoff run signoff/pantherm.toml`. Beside it run `signoff run signoff/ramp_pair.toml`,
+which judges the drawn ramp_pair on its own (DRC, LVS, extraction, LEF, its period-ratio
+row and its power-down current), then signoff/bandgap.toml (the drawn bandgap on its
+extraction with npn13G2 self-heating off, its VREF row at code 16, a planted dummy unit
+tied into Q1 and its NMOS pair drawn without its tie strips, which `make ties` must catch)
+and signoff/trim.toml (the drawn trim with its smallest and largest VPTAT step), and, at the
 lowest priority, a refit of the reading and trim constants, which fails when
 pantherm/constants.py differs from it. The results of both are printed once the first
 sign-off ends. The first sign-off also runs the model bench (block runs, one transistor
@@ -239,7 +241,7 @@ The files are laid out as the next table shows.
 | flow/ | settings, constraints and script of the stock OpenROAD flow of pantherm_ctrl |
 | benches/ | ngspice decks and the command benches (reading, trim, loop, model, spread, lock, transfer) |
 | pantherm/ | trim procedure, period measurement, fitted constants, block runs and model arithmetic, noise and record helpers (Python) |
-| tools/ | generator of pantherm/constants.py, the conversion command, the record writers, the plot scripts, the area table and the Magic script of the LEF abstracts |
+| tools/ | generator of pantherm/constants.py, the conversion command, the record writers, the plot scripts, the area table, the LU.b check of substrate tie distances and the Magic script of the LEF abstracts |
 | layout/ | KLayout script of the ramp_pair layout, its generated picture and the generator of the floorplan picture |
 | signoff/ | configurations, the locked limits and the pending list |
 | records/ | configuration of the records made outside CI |

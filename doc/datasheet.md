@@ -418,16 +418,16 @@ configuration with DRC, LVS, extraction, a LEF abstract written by Magic and one
 block alone (signoff/ramp_pair.toml, signoff/bandgap.toml, signoff/trim.toml). The
 macro's benches simulate ramp_pair from its extraction, while bandgap and trim are still
 simulated as schematics in the macro (section 12). The next table gives the size of each
-block from the bounding box of its drawn layout (`make area` on the GDS of commit fe4d193),
+block from the bounding box of its drawn layout (`make area` on the GDS of commit 931dd64),
 and of pantherm_ctrl from the die of the stock flow on the same RTL.
 
 | Block | Width (um) | Height (um) | Area (um²) | Source |
 |---|---:|---:|---:|---|
 | ramp_pair | 694.0 | 121.8 | 84,543 | drawn |
-| bandgap | 589.3 | 127.8 | 75,297 | drawn |
+| bandgap | 591.5 | 127.8 | 75,578 | drawn |
 | trim | 515.9 | 79.0 | 40,766 | drawn |
 | pantherm_ctrl | 151.1 | 151.1 | 22,828 | flow, 6,044 um² of cells at 46 % utilisation |
-| sum | | | 223,434 | |
+| sum | | | 223,715 | |
 
 ramp_pair holds the two converters. Its four ramp capacitors form a common-centroid quad
 with dummies, the charge copies are interdigitated, and the two comparators are mirrored
@@ -444,13 +444,21 @@ order of the netlist, inside a ring of 52 dummy npn13G2 units, and Q3 (4 by 4) h
 of 20 dummies of its own. Every dummy has all its terminals on VSS. The PMOS mirror (XMP1
 as eight fingers with XMP2 at the centre) and its cascodes, and the NMOS pair (XMN1 as
 eight fingers with XMN2 at the centre) and its cascodes, are interdigitated with a dummy at
-each end. R1, RB and RN are rppd stripes in series with a dummy stripe at each end.
+each end. R1, RB and RN are rppd stripes in series with a dummy stripe at each end. The
+NMOS pair's devices are 40 um deep, so a substrate tie strip stands between each two of
+them, joined on Metal1 to the tap ring at both ends.
 
 In trim, the four VREF and four VPTAT PTAT copies lie in one PMOS row in the order ABBA
 ABBA, with their cascodes in the same order and a dummy at each end. Each string's 31 steps
 lie side by side in one row, each node running straight down to its pass gate of the tap
 tree, and the long bottom segments are straight stripes, four for VREF and eight for
 VPTAT. Every row of steps and stripes has a dummy at each end.
+
+LU.b of the kit's latch-up rules allows at most 20 um from any part of N+ Activ in PWell
+to a substrate tie. The kit's KLayout deck passes a shape once any part of it is within
+reach, so `make ties` (tools/substrate_ties.py, part of `make test`) measures every part.
+On the GDS of commit 931dd64 the farthest part lies 11.13 um from a tie in bandgap,
+2.27 um in ramp_pair and 2.27 um in trim.
 
 The floorplan below places the blocks side by side as drawn, with pantherm_ctrl as an
 outline. No top-level routing is drawn.
