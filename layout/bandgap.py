@@ -176,7 +176,7 @@ def tie_strip(cell, x, y0, y1, ring_lo, ring_hi):
     Where the diffusion is deeper than TIE_DEPTH, its middle would lie farther
     from the ring than the 20 um that LU.b of the kit's design rules allows
     between N+ Activ and a substrate tie. A strip between every two devices
-    puts each part of them within half a device length of a tie. Its Activ
+    puts each part of them about half a device length from a tie. Its Activ
     stays 0.3 inside the thick-oxide box (y0 to y1), and its pSD and Metal1
     run on to the ring.
     """

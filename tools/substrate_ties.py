@@ -90,7 +90,11 @@ def reached(ties, distance, dbu):
 
 
 def far_parts(n_activ, ties, dbu, reach=REACH):
-    """Boxes (um) of the parts of N+ Activ farther than reach from every tie."""
+    """Boxes (um) of the parts of N+ Activ farther than reach from every tie.
+
+    The disc falls short of the circle by at most 0.12 %, so a part that far
+    inside the reach may be reported too, never the other way.
+    """
     left = n_activ - reached(ties, reach, dbu)
     return sorted((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
                   for box in (polygon.bbox() for polygon in left.each()))
@@ -100,7 +104,8 @@ def worst_distance(n_activ, ties, dbu):
     """Largest distance (um) from any part of N+ Activ to its nearest tie.
 
     None where there is no tie at all. The disc's polygon reaches at least
-    cos(pi/64) of its radius, so the figure is at most 0.12 % high.
+    cos(pi/64) of its radius and the search stops within STEP, so the figure
+    is at most 0.12 % and 0.01 um high, never low.
     """
     if ties.is_empty():
         return None
