@@ -180,7 +180,7 @@ floorplan: $(DRAWN:%=build/gds/%.gds)
 # are printed once the macro's sign-off ends.
 test: rtl layout extract lef
 	$(PYTHON) -m pytest -q
-	$(PYTHON) tools/substrate_ties.py $(DRAWN:%=build/gds/%.gds)
+	$(MAKE) --no-print-directory ties
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@nice -n 19 $(PYTHON) tools/fit_constants.py --check --jobs 3 > build/constants-check.log 2>&1 & check=$$!; \

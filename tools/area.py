@@ -23,8 +23,8 @@ class AreaError(Exception):
 # Inputs
 # ------------------------------------------------------------------------------
 
-def gds_size(path, cell=None):
-    """Width and height in um of a GDS file's cell, by its bounding box.
+def top_cell(path, cell=None):
+    """The layout of a GDS file and its cell.
 
     The cell is the one named after the file, or else the file's only top cell.
     """
@@ -45,6 +45,12 @@ def gds_size(path, cell=None):
         if len(tops) != 1:
             raise AreaError(f"{path}: no cell {name} and {len(tops)} top cells")
         top = tops[0]
+    return layout, top
+
+
+def gds_size(path, cell=None):
+    """Width and height in um of a GDS file's cell (top_cell), by its bounding box."""
+    _, top = top_cell(path, cell)
     box = top.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise AreaError(f"{path}: cell {top.name} is empty")

@@ -21,6 +21,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tools.area import AreaError, top_cell    # noqa: E402
+
 REACH = 20.0           # LU.b, um
 SIDES = 64             # the disc is a polygon inscribed in the circle
 STEP = 0.01            # resolution of the worst distance, um
@@ -37,26 +41,11 @@ class TieError(Exception):
 # ------------------------------------------------------------------------------
 
 def regions(path, cell=None):
-    """N+ Activ in PWell and the ties in PWell of a GDS file's cell.
-
-    The cell is the one named after the file, or else the file's only top cell.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise TieError(f"{path}: no such file")
-    layout = kdb.Layout()
+    """N+ Activ in PWell and the ties in PWell of a GDS file's cell (top_cell)."""
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path}: not readable as GDS ({error})") from None
-    name = cell or path.stem
-    if layout.has_cell(name):
-        top = layout.cell(name)
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise TieError(f"{path}: no cell {name} and {len(tops)} top cells")
-        top = tops[0]
+        layout, top = top_cell(path, cell)
+    except AreaError as error:
+        raise TieError(str(error)) from None
 
     def region(key):
         index = layout.find_layer(*LAYERS[key])
