@@ -684,9 +684,11 @@ fix, block by block.
 
 6.16 NMOS pair diffusion beyond the reach of its substrate ties
    The NMOS pair of the bandgap (XMN1 and XMN2, 40 um deep) had its tap ring as its only
-   substrate tie, so a band across the middle of its diffusion lay up to 21.3 um from a
-   tie, beyond the 20 um of LU.b in the kit's latch-up rules. The kit's KLayout deck did
-   not report it, because it passes an N+ Activ shape once any part of it is within reach.
+   substrate tie, so a band across the middle of its diffusion lay up to 21.26 um from a
+   tie (`make ties` on the drawn GDS of commit 4cd1837), beyond the 20 um of LU.b in the
+   kit's latch-up rules. The kit's KLayout deck did not report it, because it passes an
+   N+ Activ shape once any part of it is within reach.
    Every NMOS group deeper than 20 um now has a tie strip between each two devices, and
    tools/substrate_ties.py (`make ties`, part of `make test`) measures every part of N+
-   Activ: the bandgap's farthest part now lies 11.13 um from a tie.
+   Activ: the bandgap's farthest part now lies 11.13 um from a tie (drawn GDS of commit
+   931dd64).
